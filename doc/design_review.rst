@@ -1,0 +1,202 @@
+Design review findings
+======================
+
+This page lists what two reviews of the plan found, and tells you what covers
+each finding. Read it before you build a part, to find the rules that part
+must follow, and when you read ``signoff/pending``.
+
+The design
+----------
+
+The library holds ACRL cells for SG13G2 at a subthreshold supply, and a
+32-bit equality macro tiled from them. Only ``acrl_xnor2_1`` is built now.
+Every other part is marked *not built* below. Its finding waits on the
+pending list under the key the table names, and the part lands only with the
+rule its row gives.
+
+Corner names follow *ACRL equality macro for SG13G2*, section Corners. The
+findings come from *Design review of the ACRL plan* (rows 1 to 10) and
+*Cases from a second review of the plan* (rows 11 to 15). Budget findings are
+held over.
+
+What covers acrl_xnor2_1 today
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test or run
+     - What it checks
+   * - ``benches/levels.sp`` with ``benches/levels_post.tcl``
+     - Rows ``low_level`` and ``high_level`` in ``signoff/acrl.toml`` and
+       ``signoff/skew.toml``
+   * - ``tests/faults/xnor2_swapped_predrive.patch``
+     - A ``[[fault]]`` in ``signoff/skew.toml`` that must fail ``low_level``
+   * - *Sizing tables of the ACRL load and pull-up*
+     - Load and pull-up currents by stack count and length
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A long-channel NMOS load is stronger at cold, so the low level fails
+       at sf_cold
+     - serious
+     - The load is a stack of four 0.15/0.13 µm NMOS. Length is used only on
+       the pull-up.
+     - Levels bench, ``low_level`` and ``high_level`` in both
+       configurations. Sizing tables.
+   * - 2
+     - A load weak enough for sf_cold leaves ``x`` high at ss and slows the
+       rising output
+     - serious
+     - A sizing point must meet the levels at every corner and the delay
+       ratio at tt and ss. The slow arc still shows in the load probe.
+     - Sizing tables. ``acrl:spec:delay_ratio``
+   * - 3
+     - Gating by pulling ``x`` to VDD adds a long wake-up that a delay timed
+       from the operands misses
+     - serious
+     - Not built. Gate in series with headers on ``PC_N`` and a clamp, and
+       let ``x`` rest at VSS. Time delay from the later of EN and operand.
+     - ``acrl:cells:acrl_eq4g_1``, ``acrl:cells:acrl_nor8g_1``,
+       ``acrl:cells:acrl_pctl_1``, ``acrl:spec:delay_ratio``
+   * - 4
+     - The delay ratio is asked for at the lowest supply but was compared
+       only at the nominal and slow supplies
+     - serious
+     - Not built. A delay-ratio row at tt at the vmin limit, and both designs
+       reported at the measured vmin.
+     - ``acrl:spec:delay_ratio_low_supply``
+   * - 5
+     - Macro Liberty needs more decks than its CI stage allows
+     - serious
+     - Not built. The first macro landing times one real deck and sets the
+       stage budget from it.
+     - ``acrl:cells:acrl_eq32``, ``acrl:liberty``
+   * - 6
+     - Removing the ``PC_N`` clamp of ``acrl_eq4g_1`` barely moves idle
+       current, so no row catches it
+     - serious
+     - Not built. The levels bench sets PC low with every bit matching and
+       judges ``Z``, labelled in the top cell.
+     - ``acrl:faults:missing_clamp``, ``acrl:cells:acrl_eq4g_1``
+   * - 7
+     - Static and idle currents read from a transient show settling and
+       solver noise
+     - serious
+     - Not built. Take every static and idle current from ``.op`` in each
+       state and report the worst state.
+     - ``acrl:spec:idle_current_ratio``, ``skew:spec:idle_current_ratio``
+   * - 8
+     - The cut-control-node fault of ``acrl_nor8_1`` was named against a row
+       that does not cover the cell
+     - minor
+     - Not built. The fault must fail ``high_level``.
+     - ``acrl:faults:cut_control_node``, ``acrl:cells:acrl_nor8_1``
+   * - 9
+     - The vmin search had no defined ends
+     - minor
+     - Not built. Search down from the top of the supply range in 10 mV
+       steps, report the lowest point of the unbroken passing band, and give
+       no figure when the floor passes or nothing passes.
+     - ``acrl:spec:vmin``, ``acrl:spec:vmin_slow``
+   * - 10
+     - With a long-channel load the swapped-input fault barely moves the low
+       level, so it cannot fail
+     - serious
+     - Fixed by the stacked load of row 1.
+     - ``tests/faults/xnor2_swapped_predrive.patch``, failing ``low_level``
+       in ``signoff/skew.toml``
+   * - 11
+     - EN rising on a mismatch lets the pull-up, at full strength while
+       ``x`` rests at VSS, lift the ACRL node
+     - serious
+     - Not built. Gated cells open the pre-drive header first, then feed the
+       pull-up and release the clamp once ``x`` has settled. A transient
+       check holds EQ below 10% of VDD as EN rises on each mismatch vector.
+     - Wake probe. ``acrl:review:en_rise_pulse``
+   * - 12
+     - The delay vectors time almost no EQ edge and leave out the wake-up
+       from EN
+     - serious
+     - Not built. With EN high, ``compare`` steps from equal to each
+       single-bit mismatch and back. It also raises EN on settled equal
+       operands, and takes each design's worst edge.
+     - ``acrl:review:delay_vectors``
+   * - 13
+     - A flip-flop that cannot hold a value at sf_cold passes levels rows
+       that solve one state for each input pair
+     - serious
+     - Not built. The levels bench clocks in each value, holds it at both
+       clock levels with D opposite, and judges every node against its
+       expected value at every corner.
+     - ``acrl:review:dff_hold_levels``, ``acrl:cells:acrl_dff_1``
+   * - 14
+     - The flow buffers every port of the kit reference by default, which
+       flatters the delay and idle ratios
+     - serious
+     - Not built. Set ``DONT_BUFFER_PORTS=1`` for ``kit_eq32``, since the
+       variables the review names do not exist in this flow version. A test
+       checks that the kit netlist holds no port buffer.
+     - ``acrl:review:kit_port_buffers``
+   * - 15
+     - EQ is a bare ratioed node, and ``compare`` states no load on it
+     - serious
+     - Not built. ``compare`` puts one stated load, a routed wire and a kit
+       flip-flop input, on EQ of both designs. The macro drives EQ from a
+       stage sized for that load.
+     - Load probe. ``acrl:review:eq_load``
+
+Probes
+------
+
+Two decks in ``benches/probes`` show rows 11 and 15 on the schematic. They
+are probes, not product cells or benches, and no configuration runs them.
+They carry their own copy of the ``acrl_xnor2_1`` sizes, so check them
+against the cell schematic before you trust a new run.
+
+To run one, copy ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit``
+into a scratch folder beside the deck and run
+
+.. code-block:: sh
+
+   PDK=ihp-sg13g2 ngspice -b gated_xnor2_wake.sp
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Deck
+     - Corner
+     - Result
+   * - ``gated_xnor2_wake.sp`` (wake probe)
+     - sf_cold
+     - With the plan's gating, the output on a mismatch peaks at 10.1% of
+       VDD for a 300 ns ``PC_N`` fall, the worst of falls from 1 ns to 1 µs.
+       A kit inverter on the output stays above 99% of VDD.
+   * - ``gated_xnor2_wake.sp``
+     - sf_cold
+     - With the pull-up header and clamp released 0.5 µs after the pre-drive
+       header, the peak is 1.6% of VDD, the settled low level. A match then
+       wakes that much later.
+   * - ``xnor2_eq_load.sp`` (load probe)
+     - ss
+     - Into 20 fF, the rising output takes 21.9 times as long as a kit
+       ``sg13g2_inv_1`` into the same load, 95 µs against 4.3 µs, on the arc
+       where B rises with A high.
+   * - ``xnor2_eq_load.sp``
+     - ss
+     - Unloaded, that arc still takes 75 µs. Charge on the node between the
+       pre-drive switch and its follower must drain through the load before
+       the pull-up turns on.

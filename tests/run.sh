@@ -1,0 +1,40 @@
+# Test and sign-off run
+#
+#   bash tests/run.sh CONFIG ...
+#
+# Runs the project's own tests, then signoff run on each configuration, and
+# prints the pending list. Fails when a test or a sign-off fails.
+
+set -u
+status=0
+
+# Time one stage
+stage() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "== $name"
+    "$@"
+    local result=$?
+    echo "== $name: $((SECONDS - start)) s, exit $result"
+    return $result
+}
+
+# Own tests
+stage "own tests" tclsh tests/all.tcl || status=1
+
+# Sign-off of each configuration
+for config in "$@"; do
+    stage "signoff run $config" signoff run "signoff/$config.toml" || status=1
+done
+
+# Open items
+echo "== signoff/pending"
+grep -vE '^\s*(#|$)' signoff/pending || echo "(empty)"
+
+if [ $status -ne 0 ]; then
+    echo "tests: FAILED"
+else
+    echo "tests: passed"
+fi
+exit $status

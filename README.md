@@ -1,0 +1,35 @@
+# ACRL cells for IHP SG13G2
+
+A small cell library in the active control ratioed logic (ACRL) style for the IHP SG13G2 kit, run below threshold (0.36 V to 0.44 V), and, later, a 32-bit equality macro tiled from its cells for the tag side of a passive UHF RFID baseband.
+
+Every view is generated. A hand-written SPICE schematic holds each cell's sizes, a Magic Tcl recipe places the kit's `sg13_lv_nmos` and `sg13_lv_pmos` through `magic::gencell` and wires them, and the build writes GDS and LEF.
+
+## Set-up
+
+You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module in `$PYTHON_EXE`), the kit under `$PDK_ROOT/ihp-sg13g2`, Tcl with tcllib, and `signoff`, the project's sign-off command. The project needs `signoff` and writes none of its checks. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view into `build/` |
+| `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
+
+`make views` copies the built LEF into `lef/`, which is committed. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+
+## Cells
+
+| Cell | Function | Size | Status |
+|---|---|---|---|
+| `acrl_xnor2_1` | `Y = !(A ^ B)` | 21 sites, 10.08 × 3.78 um | DRC, LVS, abutment, LEF signed; no Liberty yet |
+
+Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
+| `tcl/layout/` | row template, schematic reader, build script, LEF clean-up, boundary writer |
+| `benches/` | the `levels` bench and its post-processor, the sizing study, probes |
+| `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
+| `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc/` | datasheet, sizing tables, design review table |
