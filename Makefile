@@ -3,6 +3,7 @@
 # make          builds every view into build/
 # make test     runs the project's tests, then signoff run on each configuration
 # make views    writes the committed views (lef/) again from build/
+# make docs     writes the generated tables in doc/ again, after make test
 
 CELLS := acrl_xnor2_1
 CONFIGS := acrl skew
@@ -10,9 +11,9 @@ CONFIGS := acrl skew
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := tcl/layout/row.tcl tcl/layout/schematic.tcl tcl/layout/build.tcl \
-                  tcl/layout/lef.tcl tcl/layout/boundary.py
+                  tcl/layout/lef.tcl tcl/layout/boundary.py build/kit_row.tcl
 
-.PHONY: all layout views test unit signoff pending clean
+.PHONY: all layout views docs test unit pending clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -30,8 +31,18 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(LAYOUT_
 	tclsh tcl/layout/lef.tcl build/magic/$*.lef build/lef/$*.lef
 	$(PYTHON_EXE) tcl/layout/boundary.py build/gds/$*.gds build/lef/$*.lef
 
+# Read the row template from the kit
+build/kit_row.tcl: tcl/layout/kit_row.py
+	@mkdir -p build
+	$(PYTHON_EXE) tcl/layout/kit_row.py $@
+
 views: layout
 	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# Tables from the sizing study and from the last sign-off runs
+docs:
+	tclsh benches/sizing/sizing.tcl
+	tclsh benches/levels_table.tcl doc/levels_table.md $(CONFIGS)
 
 # Own tests, then the sign-off of each configuration
 test: all

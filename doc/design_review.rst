@@ -52,25 +52,32 @@ Findings
      - A long-channel NMOS load is stronger at cold, so the low level fails
        at sf_cold
      - serious
-     - The load is a stack of four 0.15/0.13 µm NMOS. Length is used only on
-       the pull-up.
+     - The load is a stack of minimum-length NMOS, 4 × 0.15/0.13 µm.
+       Length is used only on the pull-up, which is 0.15/4 µm. Halo implants
+       make a 0.15/0.13 µm PMOS with its gate at VSS weaker at ss than any
+       longer one, so a longer pull-up costs nothing at ss and cuts its
+       current at sf. *Sizing tables of the ACRL load and pull-up* give the
+       currents by length. In the sign-off run of ``signoff/skew.toml``
+       the built cell's worst low level is 3.04% of VDD at sf_cold and its
+       worst high level is 98.53% of VDD at fs, 0.36 V, 85 °C.
      - Levels bench, ``low_level`` and ``high_level`` in both
-       configurations. Sizing tables.
+       configurations. *Sizing tables of the ACRL load and pull-up*.
    * - 2
      - A load weak enough for sf_cold leaves ``x`` high at ss and slows the
        rising output
      - serious
      - A sizing point must meet the levels at every corner and the delay
        ratio at tt and ss. The slow arc still shows in the load probe.
-     - Sizing tables. ``acrl:spec:delay_ratio``
+     - *Sizing tables of the ACRL load and pull-up*.
+       ``acrl:spec:delay_ratio``
    * - 3
      - Gating by pulling ``x`` to VDD adds a long wake-up that a delay timed
        from the operands misses
      - serious
      - Not built. Gate in series with headers on ``PC_N`` and a clamp, and
        let ``x`` rest at VSS. Time delay from the later of EN and operand.
-     - ``acrl:cells:acrl_eq4g_1``, ``acrl:cells:acrl_nor8g_1``,
-       ``acrl:cells:acrl_pctl_1``, ``acrl:spec:delay_ratio``
+     - ``cells:acrl_eq4g_1``, ``cells:acrl_nor8g_1``,
+       ``cells:acrl_pctl_1``, ``acrl:spec:delay_ratio``
    * - 4
      - The delay ratio is asked for at the lowest supply but was compared
        only at the nominal and slow supplies
@@ -83,14 +90,14 @@ Findings
      - serious
      - Not built. The first macro landing times one real deck and sets the
        stage budget from it.
-     - ``acrl:cells:acrl_eq32``, ``acrl:liberty``
+     - ``cells:acrl_eq32``, ``acrl:liberty``
    * - 6
      - Removing the ``PC_N`` clamp of ``acrl_eq4g_1`` barely moves idle
        current, so no row catches it
      - serious
      - Not built. The levels bench sets PC low with every bit matching and
        judges ``Z``, labelled in the top cell.
-     - ``acrl:faults:missing_clamp``, ``acrl:cells:acrl_eq4g_1``
+     - ``faults:missing_clamp``, ``cells:acrl_eq4g_1``
    * - 7
      - Static and idle currents read from a transient show settling and
        solver noise
@@ -103,7 +110,7 @@ Findings
        that does not cover the cell
      - minor
      - Not built. The fault must fail ``high_level``.
-     - ``acrl:faults:cut_control_node``, ``acrl:cells:acrl_nor8_1``
+     - ``faults:cut_control_node``, ``cells:acrl_nor8_1``
    * - 9
      - The vmin search had no defined ends
      - minor
@@ -115,7 +122,8 @@ Findings
      - With a long-channel load the swapped-input fault barely moves the low
        level, so it cannot fail
      - serious
-     - Fixed by the stacked load of row 1.
+     - Fixed by the stacked load of row 1. In the same sign-off run the
+       swapped-input fault lifts the low level to 96.06% of VDD at sf_cold.
      - ``tests/faults/xnor2_swapped_predrive.patch``, failing ``low_level``
        in ``signoff/skew.toml``
    * - 11
@@ -125,7 +133,7 @@ Findings
      - Not built. Gated cells open the pre-drive header first, then feed the
        pull-up and release the clamp once ``x`` has settled. A transient
        check holds EQ below 10% of VDD as EN rises on each mismatch vector.
-     - Wake probe. ``acrl:review:en_rise_pulse``
+     - Wake probe. ``review:en_rise_pulse``
    * - 12
      - The delay vectors time almost no EQ edge and leave out the wake-up
        from EN
@@ -133,7 +141,7 @@ Findings
      - Not built. With EN high, ``compare`` steps from equal to each
        single-bit mismatch and back. It also raises EN on settled equal
        operands, and takes each design's worst edge.
-     - ``acrl:review:delay_vectors``
+     - ``review:delay_vectors``
    * - 13
      - A flip-flop that cannot hold a value at sf_cold passes levels rows
        that solve one state for each input pair
@@ -141,7 +149,7 @@ Findings
      - Not built. The levels bench clocks in each value, holds it at both
        clock levels with D opposite, and judges every node against its
        expected value at every corner.
-     - ``acrl:review:dff_hold_levels``, ``acrl:cells:acrl_dff_1``
+     - ``review:dff_hold_levels``, ``cells:acrl_dff_1``
    * - 14
      - The flow buffers every port of the kit reference by default, which
        flatters the delay and idle ratios
@@ -149,22 +157,22 @@ Findings
      - Not built. Set ``DONT_BUFFER_PORTS=1`` for ``kit_eq32``, since the
        variables the review names do not exist in this flow version. A test
        checks that the kit netlist holds no port buffer.
-     - ``acrl:review:kit_port_buffers``
+     - ``review:kit_port_buffers``
    * - 15
      - EQ is a bare ratioed node, and ``compare`` states no load on it
      - serious
      - Not built. ``compare`` puts one stated load, a routed wire and a kit
        flip-flop input, on EQ of both designs. The macro drives EQ from a
        stage sized for that load.
-     - Load probe. ``acrl:review:eq_load``
+     - Load probe. ``review:eq_load``
 
 Probes
 ------
 
 Two decks in ``benches/probes`` show rows 11 and 15 on the schematic. They
 are probes, not product cells or benches, and no configuration runs them.
-They carry their own copy of the ``acrl_xnor2_1`` sizes, so check them
-against the cell schematic before you trust a new run.
+Their core copies the ``acrl_xnor2_1`` cell schematic of 2026-12-22, so
+compare it with the schematic before you trust a new run.
 
 To run one, copy ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit``
 into a scratch folder beside the deck and run
@@ -182,21 +190,24 @@ into a scratch folder beside the deck and run
      - Result
    * - ``gated_xnor2_wake.sp`` (wake probe)
      - sf_cold
-     - With the plan's gating, the output on a mismatch peaks at 10.1% of
-       VDD for a 300 ns ``PC_N`` fall, the worst of falls from 1 ns to 1 µs.
+     - With the plan's gating, the output on a mismatch peaks at 15.7% of
+       VDD for a 30 ns ``PC_N`` fall, the worst of falls from 1 ns to 1 µs.
        A kit inverter on the output stays above 99% of VDD.
    * - ``gated_xnor2_wake.sp``
      - sf_cold
      - With the pull-up header and clamp released 0.5 µs after the pre-drive
-       header, the peak is 1.6% of VDD, the settled low level. A match then
-       wakes that much later.
+       header, the peak is 3.3% of VDD against a settled low level of 2.9%.
+       A match then wakes that much later. ``x`` reaches 90% of its settled
+       level 0.9 µs after EN rises, so this stagger releases the pull-up
+       before ``x`` has fully settled.
    * - ``xnor2_eq_load.sp`` (load probe)
      - ss
-     - Into 20 fF, the rising output takes 21.9 times as long as a kit
-       ``sg13g2_inv_1`` into the same load, 95 µs against 4.3 µs, on the arc
-       where B rises with A high.
+     - Into 20 fF, the rising output takes 14.1 times as long as a kit
+       ``sg13g2_inv_1`` into the same load, 61 µs against 4.3 µs, on the arc
+       where B falls with A low.
    * - ``xnor2_eq_load.sp``
      - ss
-     - Unloaded, that arc still takes 75 µs. Charge on the node between the
-       pre-drive switch and its follower must drain through the load before
-       the pull-up turns on.
+     - Unloaded, that arc still takes 27 µs, 14.9 times the kit inverter.
+       After the edge ``A_N`` and ``B_N`` are both high, so both pre-drive
+       branches stay joined to ``x`` and their middle nodes drain through the
+       load with it before the pull-up turns on.

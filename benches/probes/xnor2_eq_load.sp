@@ -1,44 +1,44 @@
 * XNOR2 rise into a wire load
 *
-* Probe only. It times the rising output of the acrl_xnor2_1 schematic into
-* cload against a kit sg13g2_inv_1 into the same load, from input 50% to
-* output 50%. A rising output of a ratioed node is carried by its long
-* pull-up alone, so this is the edge that a bare ratioed EQ would show.
+* Probe only, not a product cell. Its core copies the acrl_xnor2_1 cell
+* schematic of 2026-12-22. It times the rising output into cload against a
+* kit sg13g2_inv_1 into the same load, from input 50% to output 50%. A
+* rising output of a ratioed node is carried by its long pull-up alone, so
+* this is the edge that a bare ratioed EQ would show.
 
 .param vdd=0.36
 .temp -40
 .lib cornerMOSlv.lib mos_ss
 .include sg13g2_stdcell.spice
 
-* Sizes
-* copies of acrl_xnor2_1
-.param wpd=1.0 wpre=1.0 wld=0.15 wpu=0.15 lpu=2
+* Stimulus and load
 .param cload=20f tin=1u tramp=100n
 
 * Cell
+* The device lines are those of the cell schematic.
 .subckt xnor2 A B Y VDD VSS
 * input inverters
-XNA A_N A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPA A_N A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XNB B_N B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPB B_N B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-* pull-down
-XD1 Y A d1 VSS sg13_lv_nmos w={wpd*1u} l=0.13u
-XD2 d1 B_N VSS VSS sg13_lv_nmos w={wpd*1u} l=0.13u
-XD3 Y B d2 VSS sg13_lv_nmos w={wpd*1u} l=0.13u
-XD4 d2 A_N VSS VSS sg13_lv_nmos w={wpd*1u} l=0.13u
-* pull-up
-XU Y x VDD VDD sg13_lv_pmos w={wpu*1u} l={lpu*1u}
-* pre-drive
-XR1 p1 B VDD VDD sg13_lv_pmos w={wpre*1u} l=0.13u
-XR2 p1 A x VSS sg13_lv_nmos w={wpre*1u} l=0.13u
-XR3 p2 A VDD VDD sg13_lv_pmos w={wpre*1u} l=0.13u
-XR4 p2 B x VSS sg13_lv_nmos w={wpre*1u} l=0.13u
-* load
-XL1 x VDD l1 VSS sg13_lv_nmos w={wld*1u} l=0.13u
-XL2 l1 VDD l2 VSS sg13_lv_nmos w={wld*1u} l=0.13u
-XL3 l2 VDD l3 VSS sg13_lv_nmos w={wld*1u} l=0.13u
-XL4 l3 VDD VSS VSS sg13_lv_nmos w={wld*1u} l=0.13u
+XNA A_N A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA A_N A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNB B_N B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPB B_N B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* pull-down network, A and B next to Y
+XD1 Y A d1 VSS sg13_lv_nmos w=0.95u l=0.13u
+XD2 d1 B_N VSS VSS sg13_lv_nmos w=0.95u l=0.13u
+XD3 Y B d2 VSS sg13_lv_nmos w=0.95u l=0.13u
+XD4 d2 A_N VSS VSS sg13_lv_nmos w=0.95u l=0.13u
+* ratioed pull-up
+XU Y x VDD VDD sg13_lv_pmos w=0.15u l=4.00u
+* pre-drive, the same terms as the pull-down
+XR1 VDD A q1 VSS sg13_lv_nmos w=0.95u l=0.13u
+XR2 q1 B_N x VSS sg13_lv_nmos w=0.95u l=0.13u
+XR3 VDD B q2 VSS sg13_lv_nmos w=0.95u l=0.13u
+XR4 q2 A_N x VSS sg13_lv_nmos w=0.95u l=0.13u
+* load, minimum-length stack with gates at VDD
+XL1 x VDD l1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XL2 l1 VDD l2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XL3 l2 VDD l3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XL4 l3 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * Supply and stimulus

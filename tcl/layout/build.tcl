@@ -7,6 +7,7 @@ set cell $env(CELL)
 set here [file dirname [file normalize [info script]]]
 source [file join $here schematic.tcl]
 source [file join $here row.tcl]
+source build/kit_row.tcl
 file mkdir build/mag build/gds build/lef
 addpath build/mag
 

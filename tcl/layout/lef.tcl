@@ -1,9 +1,10 @@
 # LEF abstract clean-up
 
-# Magic writes every shape of a pin's net as the pin, on every layer, and
-# keeps poly. A row cell's pins are reached on Metal1 alone, so this keeps
-# Metal1 in each PORT, turns the pin's upper-metal shapes into obstructions,
-# and drops the layers that no router uses.
+# Magic writes every shape of a pin's net as the pin, poly included. This
+# keeps the metal of each pin, so that a router may reach an input on its
+# Metal1 bar or on its Metal3 track inside the cell, and drops the layers
+# that no router uses from pins and obstructions alike. A pin must have
+# Metal1.
 #
 #   tclsh tcl/layout/lef.tcl IN.lef OUT.lef
 
@@ -36,7 +37,7 @@ foreach line $lines {
                 set state pin
                 set pin [lindex $words 1]
                 set pinhead [list $line]
-                set shapes {}
+                set shapes [dict create]
             } elseif {$key eq "OBS"} {
                 set state obs
             } else {
@@ -47,13 +48,11 @@ foreach line $lines {
             if {$key eq "LAYER"} {
                 set layer [lindex $words 1]
             } elseif {$key eq "RECT"} {
-                if {$layer eq "Metal1"} {
-                    lappend shapes $line
-                } elseif {$layer in $routing || $layer in $cuts} {
-                    dict lappend obstructions $layer $line
+                if {$layer in $routing} {
+                    dict lappend shapes $layer $line
                 }
             } elseif {$key eq "END" && [lindex $words 1] eq $pin} {
-                if {[llength $shapes] == 0} {
+                if {![dict exists $shapes Metal1]} {
                     puts stderr "lef: pin $pin has no Metal1 shape in $input"
                     exit 1
                 }
@@ -92,8 +91,11 @@ foreach entry $pins {
     lassign $entry pinhead shapes pin
     foreach line $pinhead {puts $out $line}
     puts $out "    PORT"
-    puts $out "      LAYER Metal1 ;"
-    foreach line $shapes {puts $out $line}
+    foreach layer $routing {
+        if {![dict exists $shapes $layer]} continue
+        puts $out "      LAYER $layer ;"
+        foreach line [dict get $shapes $layer] {puts $out $line}
+    }
     puts $out "    END"
     puts $out "  END $pin"
 }

@@ -1,19 +1,21 @@
 # Row cell template
 
 # Procedures that a cell recipe calls inside Magic (batch, kit magicrc).
-# Geometry follows the kit's sg13g2_stdcell: read from its LEF and GDS by
-# tcl/layout/kit_row.tcl, which prints the numbers kept here.
+# The template's numbers come from build/kit_row.tcl, which
+# tcl/layout/kit_row.py reads from the kit's sg13g2_stdcell LEF and GDS.
 # All coordinates are in microns, on the 0.005 um grid.
 
 namespace eval row {
     # Template read from the kit
-    variable site 0.48
-    variable height 3.78
-    variable rail_half 0.22
-    variable well_bottom 1.75
-    variable well_top 4.17
-    variable well_overhang 0.24
-    variable tap_half 0.15
+    variable site
+    variable height
+    variable rail_half
+    variable well_bottom
+    variable well_top
+    variable well_overhang
+    variable tap_half
+    variable psd_bottom
+    variable psd_top
 
     # Cell in progress
     variable cell ""
@@ -154,18 +156,6 @@ proc row::device {name kind w l x ygate gate} {
     return $devcell
 }
 
-# Terminal box of a placed device
-proc row::term {name term} {
-    variable terminals
-    return $terminals($name.$term)
-}
-
-# Centre of a terminal
-proc row::centre {name term} {
-    lassign [row::term $name $term] a b c d
-    return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
-}
-
 # Metal wire along one axis
 #
 # A path of points; each segment runs along x or y with the given width.
@@ -280,8 +270,9 @@ proc row::finish {} {
 
     # Cover the PMOS band with pSD edge to edge, as the kit's cells do, so
     # that the implant of neighbouring cells merges instead of leaving a gap
-    variable well_bottom
-    set band [list 0 [expr {$well_bottom + 0.01}] $width [expr {$height - 0.18}]]
+    variable psd_bottom
+    variable psd_top
+    set band [list 0 $psd_bottom $width $psd_top]
     property MASKHINTS_PSD [join [lmap value $band {format %.3fum $value}]]
 
     # Set the boundary; tcl/layout/boundary.py adds prBoundary to the GDS

@@ -13,7 +13,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 | `make` | builds every view into `build/` |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`make views` copies the built LEF into `lef/`, which is committed. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+`make views` copies the built LEF into `lef/`, which is committed, and `make docs` writes the generated tables in `doc/` after a `make test`. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
 
 ## Cells
 
@@ -28,8 +28,8 @@ Everything else of the specification is listed in `signoff/pending`. `doc/acrl_x
 | Path | Contents |
 |---|---|
 | `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
-| `tcl/layout/` | row template, schematic reader, build script, LEF clean-up, boundary writer |
+| `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer |
 | `benches/` | the `levels` bench and its post-processor, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
 | `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/` | datasheet, sizing tables, design review table |
+| `doc/` | datasheet, sizing tables, levels table, design review table |
