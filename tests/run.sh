@@ -28,6 +28,16 @@ for config in "$@"; do
     stage "signoff run $config" signoff run "signoff/$config.toml" || status=1
 done
 
+# Levels at the sign-off corner of the low-level row
+values=build/signoff/skew/spec/values.csv
+case " $* " in
+    *" skew "*)
+        echo "== levels of the skew configuration at sf, 0.36 V, -40 C"
+        grep -E '^(low|high)_level,sf temp=-40 vdd=0.36,' "$values" \
+            || { echo "tests: no sf levels in $values"; status=1; }
+        ;;
+esac
+
 # Open items
 echo "== signoff/pending"
 grep -vE '^\s*(#|$)' signoff/pending || echo "(empty)"

@@ -33,6 +33,8 @@ The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of thes
 | Low level | 3.04% of VDD | sf, 0.36 V, -40 °C | at most 10% |
 | High level | 98.53% of VDD | fs, 0.36 V, 85 °C | at least 90% |
 
+`x` is a control node, not a logic output. Its resting value, with the pre-drive off, counts in the low-level row. Its raised value is reported and bounded by no row, since it sits well below `VDD` by design.
+
 With the planted swapped-input fault the low level reads 96.06% at sf, 0.36 V, -40 °C in the same skew run, so the fault fails the low-level row.
 
 ## Layout
