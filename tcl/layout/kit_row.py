@@ -27,6 +27,10 @@ library = os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 lef_path = os.path.join(library, "lef", "sg13g2_stdcell.lef")
 gds_path = os.path.join(library, "gds", "sg13g2_stdcell.gds")
 
+for path in (lef_path, gds_path):
+    if not os.path.isfile(path):
+        fail(f"no file {path}")
+
 # Read the site from the LEF
 lef = open(lef_path).read()
 site = re.search(r"SITE\s+CoreSite\s.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef, re.S)

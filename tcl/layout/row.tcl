@@ -42,13 +42,9 @@ proc row::rect {layer x1 y1 x2 y2} {
 
 # Start a cell of a number of sites
 proc row::start {name sites} {
-    variable site
-    variable height
-    variable rail_half
-    variable well_bottom
-    variable well_top
-    variable well_overhang
-    variable tap_half
+    foreach value {site height rail_half well_bottom well_top well_overhang tap_half} {
+        variable $value
+    }
     variable cell $name
     variable width [row::grid [expr {$sites * $site}]]
     variable devices {}
