@@ -21,8 +21,6 @@ namespace eval row {
     variable cell ""
     variable width 0
     variable devices {}
-    variable terminals
-    array set terminals {}
 }
 
 # Round to the manufacturing grid
@@ -48,9 +46,6 @@ proc row::start {name sites} {
     variable cell $name
     variable width [row::grid [expr {$sites * $site}]]
     variable devices {}
-    variable terminals
-    array unset terminals
-    array set terminals {}
 
     # Start from an empty cell, never from an older build
     file delete -force [file join [row::build_mag] $name.mag]
@@ -76,7 +71,8 @@ proc row::start {name sites} {
 # Read terminal boxes of a generated device
 #
 # Magic writes the device cell in internal units (0.005 um with magscale 1 2).
-# Returns a dict: D, S, G -> {x1 y1 x2 y2} of the contact, in microns.
+# Returns a dict: D, S, G -> {x1 y1 x2 y2} of the contact, in microns. The
+# placement uses G to put the gate contact where the recipe asks.
 proc row::device_terminals {devcell} {
     set path [file join [row::build_mag] $devcell.mag]
     set handle [open $path r]
@@ -126,7 +122,6 @@ set row::build_mag [file normalize build/mag]
 # right; the schematic's terminal order does not matter to LVS.
 proc row::device {name kind w l x ygate gate} {
     variable devices
-    variable terminals
     variable cell
     set top [expr {$gate eq "top" ? 1 : 0}]
     set bottom [expr {$gate eq "bottom" ? 1 : 0}]
@@ -143,11 +138,6 @@ proc row::device {name kind w l x ygate gate} {
     getcell $devcell child 0 0 parent ${dx}um ${dy}um
     identify $name
     select clear
-    foreach term {D S G} {
-        lassign [dict get $boxes $term] a b c d
-        set terminals($name.$term) [list [expr {$a + $dx}] [expr {$b + $dy}] \
-            [expr {$c + $dx}] [expr {$d + $dy}]]
-    }
     lappend devices $name
     return $devcell
 }
