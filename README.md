@@ -32,4 +32,4 @@ Everything else of the specification is listed in `signoff/pending`. `doc/acrl_x
 | `benches/` | the `levels` bench and its post-processor, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
 | `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/` | datasheet, sizing tables, levels table, design review table |
+| `doc/` | datasheet, sizing tables, levels table, delay study, design review table |

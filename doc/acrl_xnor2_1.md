@@ -50,5 +50,5 @@ Sign-off on 2026-12-22 (`signoff run signoff/acrl.toml`) passed DRC, abutment in
 
 ## Known limits
 
-- No Liberty or Verilog yet, so no delay, energy or leakage figure is published. The load probe of the design review (`benches/probes/xnor2_eq_load.sp`) found the rising output at ss, cold about 14 times slower than a kit inverter into 20 fF, because `x` and both pre-drive middle nodes discharge through the weak load. The delay-ratio row is therefore at risk, and it stays pending.
+- No Liberty or Verilog yet, so no delay, energy or leakage figure is published. The schematic delay study (`doc/xnor2_delay_study.md`) finds the cell's worst delay into a kit inverter and 5 fF at 3.40 times that of `sg13g2_xnor2_1` at tt and 4.10 times at ss, cold. The slowest arcs are those where `Y` rises and the weak pull-up must carry it. The delay-ratio row of the specification is therefore at risk, and it stays pending.
 - The cell uses Metal2 and Metal3 inside. The inputs are offered to a router on their Metal3 tracks as well as on Metal1, but no block has been routed with the cell yet.
