@@ -67,9 +67,11 @@ Findings
        rising output
      - serious
      - A sizing point must meet the levels at every corner and the delay
-       ratio at tt and ss. The slow arc still shows in the load probe.
-     - *Sizing tables of the ACRL load and pull-up*.
-       ``acrl:spec:delay_ratio``
+       ratio at tt and ss. Still open for the built cell: the schematic
+       delay study gives 3.40 (tt) and 4.10 (ss) times the kit
+       ``sg13g2_xnor2_1``, and no variant tried reaches 1.0.
+     - *Sizing tables of the ACRL load and pull-up*. *XNOR2 delay study*.
+       ``review:sizing_delay``, ``acrl:spec:delay_ratio``
    * - 3
      - Gating by pulling ``x`` to VDD adds a long wake-up that a delay timed
        from the operands misses
