@@ -168,7 +168,7 @@ proc levels::report {summary} {
         if {![dict exists $summary $figure]} {
             continue
         }
-        lappend lines [format {%s = %.4f} $figure \
+        lappend lines [format {%s = %.6f} $figure \
             [dict get $summary $figure value]]
         lappend lines "$label: [join [dict get $summary $figure at]]"
     }

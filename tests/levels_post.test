@@ -106,13 +106,13 @@ proc picked {name args} {
 #                lowest is 99.0 at acrl_xnor2_1 A1_B1 Y
 #   raised       0.0900 22.5 at A1_B0 x, 0.1000 25.0 at A0_B1 x
 set cleanReport [join {
-    {low_pct = 0.6000}
+    {low_pct = 0.600000}
     {worst low: acrl_xnor2_1 A0_B1 Y}
-    {high_pct = 99.0000}
+    {high_pct = 99.000000}
     {worst high: acrl_xnor2_1 A1_B1 Y}
-    {x_raised_min_pct = 22.5000}
+    {x_raised_min_pct = 22.500000}
     {lowest raised: acrl_xnor2_1 A1_B0 x}
-    {x_raised_max_pct = 25.0000}
+    {x_raised_max_pct = 25.000000}
     {highest raised: acrl_xnor2_1 A0_B1 x}
 } \n]
 
@@ -147,50 +147,55 @@ test no-raised-figures {no raised line leaves out the raised figures} -body {
 test low-just-over-limit {low node at 10.01 % reads above 10} -body {
     set value [picked low_over low_pct]
     list $value [expr {$value > 10}]
-} -result {10.0100 1}
+} -result {10.010000 1}
+
+test low-hair-over-limit {low node at 10.00004 % still prints above 10} -body {
+    set value [picked low_hair_over low_pct]
+    list $value [expr {$value > 10}]
+} -result {10.000040 1}
 
 test low-just-under-limit {low node at 9.99 % reads below 10} -body {
     set value [picked low_under low_pct]
     list $value [expr {$value < 10}]
-} -result {9.9900 1}
+} -result {9.990000 1}
 
 test high-just-over-limit {high node at 90.01 % reads above 90} -body {
     set value [picked high_over high_pct]
     list $value [expr {$value > 90}]
-} -result {90.0100 1}
+} -result {90.010000 1}
 
 test high-just-under-limit {high node at 89.99 % reads below 90} -body {
     set value [picked high_under high_pct]
     list $value [expr {$value < 90}]
-} -result {89.9900 1}
+} -result {89.990000 1}
 
 # Worst picking
 
 test low-worst-first {highest low first, location follows} -body {
     picked low_worst_first low_pct {worst low}
-} -result {0.7500 {acrl_xnor2_1 A1_B0 Y}}
+} -result {0.750000 {acrl_xnor2_1 A1_B0 Y}}
 
 test low-worst-last {highest low last, location follows} -body {
     picked low_worst_last low_pct {worst low}
-} -result {0.7500 {acrl_xnor2_1 A0_B1 Y}}
+} -result {0.750000 {acrl_xnor2_1 A0_B1 Y}}
 
 test high-worst-first {lowest high first, location follows} -body {
     picked high_worst_first high_pct {worst high}
-} -result {97.5000 {acrl_xnor2_1 A0_B0 Y}}
+} -result {97.500000 {acrl_xnor2_1 A0_B0 Y}}
 
 test high-worst-last {lowest high last, location follows} -body {
     picked high_worst_last high_pct {worst high}
-} -result {97.5000 {acrl_xnor2_1 A1_B1 Y}}
+} -result {97.500000 {acrl_xnor2_1 A1_B1 Y}}
 
 test raised-rising {raised min first and max last} -body {
     picked raised_rising x_raised_min_pct {lowest raised} \
         x_raised_max_pct {highest raised}
-} -result {20.0000 {acrl_xnor2_1 A1_B0 x} 25.0000 {acrl_xnor2_1 A1_B1 x}}
+} -result {20.000000 {acrl_xnor2_1 A1_B0 x} 25.000000 {acrl_xnor2_1 A1_B1 x}}
 
 test raised-falling {raised max first and min last} -body {
     picked raised_falling x_raised_min_pct {lowest raised} \
         x_raised_max_pct {highest raised}
-} -result {20.0000 {acrl_xnor2_1 A1_B1 x} 25.0000 {acrl_xnor2_1 A1_B0 x}}
+} -result {20.000000 {acrl_xnor2_1 A1_B1 x} 25.000000 {acrl_xnor2_1 A1_B0 x}}
 
 test equal-values-keep-first {equal values keep the first node} -body {
     set summary [levels::summarise [dict create file memory vdd 0.4 nodes {
@@ -206,7 +211,7 @@ test equal-values-keep-first {equal values keep the first node} -body {
 
 test negative-low-reported {negative low voltage is reported as negative} -body {
     picked negative_low low_pct {worst low}
-} -result {-0.1000 {acrl_xnor2_1 A0_B0 x}}
+} -result {-0.100000 {acrl_xnor2_1 A0_B0 x}}
 
 test negative-low-not-clamped {tiny negative low voltage is not clamped} -body {
     set summary [levels::summarise [dict create file memory vdd 0.4 nodes {
@@ -215,7 +220,7 @@ test negative-low-not-clamped {tiny negative low voltage is not clamped} -body {
     }]]
     set value [dict get $summary low_pct value]
     list [expr {$value < 0}] [lindex [levels::report $summary] 0]
-} -result {1 {low_pct = -0.0000}}
+} -result {1 {low_pct = -0.000000}}
 
 # Input errors
 # Each must exit 1 with one stderr line naming the file and, if any, the line.
