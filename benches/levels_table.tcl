@@ -1,42 +1,27 @@
 # Levels table writer
 
-# Reads the levels runs that signoff run leaves under build/signoff/CONFIG/
-# spec/levels/ and writes the table of low level, high level and raised x
-# at each corner, supply and temperature.
+# Reads the levels.txt of each levels run that signoff run leaves under
+# build/signoff/CONFIG/spec/levels/ and writes the table of low level,
+# high level and raised x at each corner, supply and temperature.
 #
 #   tclsh benches/levels_table.tcl OUT.md CONFIG ...
 
-namespace eval levels_table {
-    variable figures {low_pct high_pct x_raised_min_pct x_raised_max_pct}
-}
+source [file join [file dirname [file normalize [info script]]] levels_post.tcl]
 
-# Read the figures of one run folder
+namespace eval levels_table {}
+
+# Summarise one run folder
+#
+# Reads the run's levels.txt with the post-processor's own procedures, so
+# the table and the sign-off figures come from one parser.
 proc levels_table::run_figures {folder} {
-    variable figures
-    set path [file join $folder post.log]
-    if {![file readable $path]} {
-        error "levels table: $path is missing"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set result [dict create]
-    foreach line $lines {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} continue
-        if {![string is double -strict $value]} {
-            error "levels table: $path: '$value' is not a number"
-        }
-        if {[dict exists $result $name]} {
-            error "levels table: $path: $name printed twice"
-        }
-        dict set result $name $value
-    }
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            error "levels table: $path has no $name"
+    set summary [levels::summarise [levels::read [file join $folder levels.txt]]]
+    foreach name {x_raised_min_pct x_raised_max_pct} {
+        if {![dict exists $summary $name]} {
+            error "levels table: [file join $folder levels.txt] has no raised x"
         }
     }
-    return $result
+    return [dict map {name figure} $summary {dict get $figure value}]
 }
 
 # Split a run folder name into corner, temperature and supply

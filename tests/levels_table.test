@@ -32,21 +32,21 @@ test table-range {unequal raised x gives a range, equal ones one value} -body {
 } -result {1 1}
 
 # Inputs that must fail
-test garbled-number {a garbled figure fails} -body {
+test garbled-number {a garbled voltage fails} -body {
     levels_table::rows [file join $casesDir garbled] cfg
-} -returnCodes error -match glob -result {*'99.6.089' is not a number*}
+} -returnCodes error -match glob -result {*voltage is not a number, found 0.3.9844*}
 
-test missing-figure {a run without high_pct fails} -body {
-    levels_table::rows [file join $casesDir missing_figure] cfg
-} -returnCodes error -match glob -result {*has no high_pct*}
+test missing-raised {a run without a raised x fails} -body {
+    levels_table::rows [file join $casesDir no_raised] cfg
+} -returnCodes error -match glob -result {*has no raised x*}
 
 test bad-folder {a run folder without corner, temp and vdd fails} -body {
     levels_table::rows [file join $casesDir bad_folder] cfg
 } -returnCodes error -match glob -result {*names no corner, temp and vdd*}
 
-test missing-log {a run folder without post.log fails} -body {
-    levels_table::rows [file join $casesDir no_log] cfg
-} -returnCodes error -match glob -result {*post.log is missing*}
+test missing-levels {a run folder without levels.txt fails} -body {
+    levels_table::rows [file join $casesDir no_levels] cfg
+} -returnCodes error -match glob -result {*levels.txt: cannot read*}
 
 test missing-config {a configuration with no runs fails} -body {
     levels_table::rows [file join $casesDir good] nothing
