@@ -4,6 +4,9 @@
 # make test     runs the project's tests, then signoff run on each configuration
 # make views    writes the committed views (lef/) again from build/
 # make docs     writes the generated tables in doc/ again, after make test
+# make path     runs the path study at the accepted point, tt and ss (in make test)
+# make study    runs every candidate of the path study and writes its tables
+# make kit-netlist  maps the kit comparator again with Yosys
 
 CELLS := acrl_xnor2_1
 CONFIGS := acrl skew
@@ -13,7 +16,18 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := tcl/layout/row.tcl tcl/layout/schematic.tcl tcl/layout/build.tcl \
                   tcl/layout/lef.tcl tcl/layout/boundary.py build/kit_row.tcl
 
-.PHONY: all layout views docs test unit pending clean
+# Path study
+PATH_SOURCES := benches/path/path.tcl benches/path/candidates.tcl \
+                benches/path/acrl_netlist.tcl benches/path/kit_eq32.spice
+ACCEPTED := $(shell sed -n 's/^ *variable accepted //p' benches/path/candidates.tcl)/gated
+CANDIDATES := nmos_predrive pmos_load1 pmos_load2 pmos_load3 \
+              pmos_load1_small_pullup pmos_load1_z_feed
+STUDY_DESIGNS := $(foreach name,$(CANDIDATES),$(name)/gated $(name)/ungated)
+DELAY_CORNERS := tt ss tt_0v30
+LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 85c,\
+                $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
+
+.PHONY: all layout views docs test unit pending clean path study kit-netlist
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -35,6 +49,32 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(LAYOUT_
 build/kit_row.tcl: tcl/layout/kit_row.py
 	@mkdir -p build
 	$(PYTHON_EXE) tcl/layout/kit_row.py $@
+
+# One path study run a folder, one ngspice thread each
+build/path/delay/%/edges.txt: $(PATH_SOURCES)
+	tclsh benches/path/path.tcl delay $(*D) $(*F) $(@D)
+
+build/path/op/%/levels.txt: $(PATH_SOURCES)
+	tclsh benches/path/path.tcl op $(*D) $(*F) $(@D)
+
+# Accepted point against the kit comparator, with the ratio limit
+path: $(foreach corner,tt ss,build/path/delay/kit/$(corner)/edges.txt \
+        build/path/delay/$(ACCEPTED)/$(corner)/edges.txt)
+	@for corner in tt ss; do \
+		echo "path: $(ACCEPTED) against kit_eq32 at $$corner"; \
+		tclsh benches/path/path_post.tcl -max 1.0 build/path/delay/kit/$$corner \
+			build/path/delay/$(ACCEPTED)/$$corner || exit 1; \
+	done
+
+# Every candidate, gated and ungated, then the tables
+study: $(foreach corner,$(DELAY_CORNERS),build/path/delay/kit/$(corner)/edges.txt \
+         $(foreach design,$(STUDY_DESIGNS),build/path/delay/$(design)/$(corner)/edges.txt)) \
+       $(foreach point,$(LEVEL_POINTS),build/path/op/kit/$(point)/levels.txt \
+         $(foreach design,$(STUDY_DESIGNS),build/path/op/$(design)/$(point)/levels.txt))
+	tclsh benches/path/study.tcl doc/path_study_tables.md
+
+kit-netlist:
+	TMPDIR=/tmp yosys -q -c benches/path/kit_synth.tcl
 
 views: layout
 	cp $(CELLS:%=build/lef/%.lef) lef/

@@ -23,6 +23,20 @@ stage() {
 # Own tests
 stage "own tests" tclsh tests/all.tcl || status=1
 
+# Path study at the accepted point, against the kit comparator
+stage "path study at tt and ss" make --no-print-directory -j"$(nproc)" path || status=1
+
+# XNOR2 against the kit cell, schematic and extracted
+stage "extraction of acrl_xnor2_1 and sg13g2_xnor2_1" \
+    signoff extract signoff/acrl.toml acrl_xnor2_1 sg13g2_xnor2_1 || status=1
+for corner in tt ss; do
+    stage "acrl_xnor2_1 delay at $corner, schematic" tclsh benches/xnor2_delay.tcl $corner \
+        cells/acrl_xnor2_1/acrl_xnor2_1.spice build/xnor2_delay/schematic_$corner || status=1
+    stage "acrl_xnor2_1 delay at $corner, extracted" tclsh benches/xnor2_delay.tcl $corner \
+        build/extracted/acrl_xnor2_1.spice build/xnor2_delay/extracted_$corner \
+        build/extracted/sg13g2_xnor2_1.spice || status=1
+done
+
 # Sign-off of each configuration
 for config in "$@"; do
     stage "signoff run $config" signoff run "signoff/$config.toml" || status=1

@@ -12,15 +12,12 @@ XD2 d1 B_N VSS VSS sg13_lv_nmos w=0.95u l=0.13u
 XD3 Y B d2 VSS sg13_lv_nmos w=0.95u l=0.13u
 XD4 d2 A_N VSS VSS sg13_lv_nmos w=0.95u l=0.13u
 * ratioed pull-up
-XU Y x VDD VDD sg13_lv_pmos w=0.15u l=4.00u
-* pre-drive, the same terms as the pull-down
-XR1 VDD A q1 VSS sg13_lv_nmos w=0.95u l=0.13u
-XR2 q1 B_N x VSS sg13_lv_nmos w=0.95u l=0.13u
-XR3 VDD B q2 VSS sg13_lv_nmos w=0.95u l=0.13u
-XR4 q2 A_N x VSS sg13_lv_nmos w=0.95u l=0.13u
-* load, minimum-length stack with gates at VDD
-XL1 x VDD l1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XL2 l1 VDD l2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XL3 l2 VDD l3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XL4 l3 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+* pre-drive, PMOS on the inverted terms: A & !B, then B & !A
+XR1 q1 A_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XR2 x B q1 VDD sg13_lv_pmos w=0.60u l=0.13u
+XR3 q2 B_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XR4 x A q2 VDD sg13_lv_pmos w=0.60u l=0.13u
+* load, one minimum-length NMOS with its gate at VDD
+XL1 x VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends

@@ -1,116 +1,115 @@
 # acrl_xnor2_1 layout recipe
 
-# Sizes come from acrl_xnor2_1.spice. Devices sit in four chains that
-# share diffusion: input inverters, pre-drive, pull-down and load, with the
-# inverter PMOS and the pull-up in the NWell row. Gate nets run on Metal3
-# tracks, reached by Metal2 risers from the gate contacts.
+# Sizes come from acrl_xnor2_1.spice. Three pairs of chains share their gate
+# columns: the input inverters, the pull-down under the pre-drive, and the
+# load under the pull-up. The narrow devices sit at the rails, which leaves
+# room beside them for the poly that carries A_N and x.
 
 schematic::read cells/acrl_xnor2_1/acrl_xnor2_1.spice acrl_xnor2_1
-row::start acrl_xnor2_1 21
+row::start acrl_xnor2_1 11
 
-# Contact rows
-# The NMOS gate row sits as high as the 0.31 um NWell space allows, so that
-# 0.95 um devices clear the substrate tap's pSD by 0.3 um.
-set nmos_gate 1.655
-set pmos_gate 2.155
-set pullup_gate 2.25
-set gate_via 1.76
+# Device rows
+# The wide rows face each other across the channel: the NMOS as high as the
+# 0.31 um NWell space allows, the PMOS as high as the 0.33 um pFET to tap
+# space allows.
+set nmos_top 1.435
+set pmos_bottom 2.7
+set narrow_nmos_top 0.785
+set narrow_pmos_bottom 3.0
+set pullup_bottom 2.8
 
-# Metal3 tracks
-set track_y 0.65
-set track_x 1.10
-set track_a 1.88
-set track_b 2.30
-set track_an 2.72
-set track_bn 3.14
+# Channel tracks
+set track_low 1.685
+set track_middle 2.08
+set track_high 2.44
 
-# Input inverters
-row::place XNA 0.72 $nmos_gate top
-row::place XNB 1.23 $nmos_gate top
-row::place XPA 0.72 $pmos_gate bottom
-row::place XPB 1.23 $pmos_gate bottom
+# Breaks between chains
+# Both are wider than the 0.51 um minimum, for the poly that passes beside
+# the diffusion there.
+set inverter_break 0.58
+set load_break 0.6
 
-# Join each inverter's gates into its input pin
-foreach {name x} {A 0.72 B 1.23} {
-    row::pin $name [expr {$x - 0.13}] 1.575 [expr {$x + 0.13}] 2.235
+# Place the chains
+lassign [row::chain {B_N XNB VSS XNA A_N} 0.255 $narrow_nmos_top top] \
+    x_bn x_b x_vss x_a x_an
+row::chain {B_N XPB VDD XPA A_N} $x_bn $narrow_pmos_bottom bottom
+lassign [row::chain {VSS XD4 d2 XD3 Y XD1 d1 XD2 VSS} [expr {$x_an + $inverter_break}] \
+    $nmos_top top] x_left x_an_gate x_d2 x_b_gate x_mid x_a_gate x_d1 x_bn_gate x_right
+row::chain {VDD XR1 q1 XR2 x XR4 q2 XR3 VDD} $x_left $pmos_bottom bottom
+lassign [row::chain {x XL1 VSS} [expr {$x_right + $load_break}] $narrow_nmos_top top] \
+    x_load x_load_gate x_load_vss
+row::chain {Y XU VDD} $x_load $pullup_bottom bottom
+
+# Join the shared gate columns
+foreach {lower upper} {XNB XPB XNA XPA XD4 XR1 XD3 XR2 XD1 XR4 XD2 XR3} {
+    row::link $lower $upper
 }
-row::stack 0.72 $track_a vertical
-row::via1 1.23 1.875 0
-row::riser 1.23 1.875 $track_b
-row::via2 1.23 $track_b
+row::rails
 
-# Tie inverter sources to the rails
-row::rect metal1 0.845 0 1.105 1.365
-row::rect metal1 0.845 2.445 1.105 3.78
+# Input B on the low track
+# Both contacts step aside, one from the B_N riser, one from the Y riser.
+set b_left [row::gate XNB $track_low 0.11 0]
+set b_right [row::gate XD3 $track_low -0.11 0]
+row::pin B [expr {$b_left - 0.08}] [expr {$track_low - 0.08}] \
+    [expr {$b_right + 0.08}] [expr {$track_low + 0.08}]
 
-# Carry the inverter outputs up to their tracks
-row::rect metal1 0.25 1.205 0.41 [expr {$track_an + 0.15}]
-row::stack 0.33 $track_an vertical
-row::rect metal1 1.54 1.205 1.70 [expr {$track_bn + 0.15}]
-row::stack 1.58 $track_bn
+# Input A on the middle track
+set a_left [row::gate XNA $track_middle 0.085]
+set a_right [row::gate XD1 $track_middle]
+row::pin A [expr {$a_left - 0.13}] [expr {$track_middle - 0.08}] \
+    [expr {$a_right + 0.13}] [expr {$track_middle + 0.08}]
 
-# Pre-drive chain: VDD | A | q1 | B_N | x | A_N | q2 | B | VDD
-row::place XR1 2.355 $nmos_gate top
-row::place XR2 2.865 $nmos_gate top
-row::place XR4 3.375 $nmos_gate top
-row::place XR3 3.885 $nmos_gate top
-row::rect metal1 1.885 0.555 2.045 3.78
-row::rect metal1 4.195 0.555 4.355 3.78
-row::stack 3.12 $track_x
+# B_N on the high track
+row::riser B_N $x_bn
+row::path metal1 0.16 [list $x_bn $track_high] [list $x_bn_gate $track_high]
+row::gate XD2 $track_high
 
-# Pull-down chain: Y | A | d1 | B_N | VSS | A_N | d2 | B | Y
-row::place XD1 5.055 $nmos_gate top
-row::place XD2 5.565 $nmos_gate top
-row::place XD4 6.075 $nmos_gate top
-row::place XD3 6.585 $nmos_gate top
-row::rect metal1 5.69 0 5.95 0.9
-row::stack 4.80 $track_y
-row::stack 6.84 $track_y vertical
-row::track $track_y 4.80 6.84
+# A_N through poly under the tracks
+# The A_N gate runs out under the channel to a contact below it and one
+# above it, beside the inverter outputs, so that the tracks pass between.
+set branch 1.57
+set an_low 1.15
+set an_high 2.78
+set branch_down [expr {$x_an + 0.14}]
+set branch_up [expr {$x_an + 0.225}]
+row::path poly 0.13 [list $x_an_gate $branch] [list $branch_down $branch] \
+    [list $branch_down $an_low]
+row::path poly 0.13 [list $branch_up $branch] [list $branch_up $an_high]
+row::contact $branch_down $an_low 0
+row::reach A_N $x_an $an_low
+row::path metal1 0.16 [list $x_an $an_low] [list $branch_down $an_low]
+row::contact $branch_down $an_high
+row::reach A_N $x_an $an_high
 
-# Gate risers of both chains
-foreach {x track} [list 2.355 $track_a 2.865 $track_bn 3.375 $track_an 3.885 $track_b \
-                       5.055 $track_a 5.565 $track_bn 6.075 $track_an 6.585 $track_b] {
-    row::via1 $x $gate_via 0
-    row::riser $x $gate_via $track
-    row::via2 $x $track
-}
+# Output Y from the pull-down to the pull-up
+row::reach Y $x_mid $track_low
+row::reach Y $x_load $track_low
+row::pin Y [expr {$x_mid - 0.08}] [expr {$track_low - 0.08}] \
+    [expr {$x_load + 0.08}] [expr {$track_low + 0.08}] signal output
 
-# Widen the short risers of A to the Metal2 minimum area
-foreach x {2.355 5.055} {
-    row::rect metal2 [expr {$x - 0.11}] 1.55 [expr {$x + 0.11}] 2.21
-}
-row::track $track_a 0.72 5.055
-row::track $track_b 1.23 6.585
-row::track $track_an 0.33 6.075
-row::track $track_bn 1.58 5.565
+# Control node x
+# The pull-up gate steps left past the Y riser to a via, where a Metal2
+# strap from the pre-drive lands, and a poly branch takes x down to the load.
+set x_gate 2.2
+set x_low 1.2
+set x_strap 3.0
+set x_via [expr {$x_right + 0.23}]
+set x_branch [expr {$x_right + 0.39}]
+row::gate XU $x_gate [expr {$x_via - $x_load_gate}] 0
+row::via1 $x_via $x_gate 0
+row::via1 $x_mid $x_strap 0
+row::path metal2 0.22 [list $x_mid $x_strap] [list $x_via $x_strap] [list $x_via $x_gate]
+row::path poly 0.13 [list $x_branch $x_gate] [list $x_branch $x_low]
+row::contact $x_branch $x_low 0
+row::reach x $x_load $x_low
+row::rect metal1 [expr {$x_branch - 0.08}] [expr {$x_low - 0.13}] \
+    [expr {$x_load + 0.08}] [expr {$x_low + 0.13}]
+row::mark x $x_load $x_low
 
-# Ratioed pull-up above the pull-down chain; its drain is the Y pin
-row::place XU 6.885 $pullup_gate bottom
-row::pin Y 4.565 0.555 4.725 2.635 signal output
-
-# Load chain: x | VDD | l1 | VDD | l2 | VDD | l3 | VDD | VSS
-row::place XL1 7.635 $nmos_gate top
-row::place XL2 8.205 $nmos_gate top
-row::place XL3 8.775 $nmos_gate top
-row::place XL4 9.345 $nmos_gate top
-row::rect metal1 7.505 1.575 9.91 1.735
-row::rect metal1 9.75 1.575 9.91 3.78
-row::rect metal1 9.50 0 9.76 1.365
-
-# Pad the inner stack contacts to the Metal1 minimum area
-foreach x {7.92 8.49 9.06} {
-    row::rect metal1 [expr {$x - 0.13}] 1.015 [expr {$x + 0.13}] 1.365
-}
-
-# Control node x: pre-drive, load and pull-up gate
-row::stack 7.35 $track_x vertical
-row::track $track_x 3.12 7.35
-row::riser 7.35 $track_x $pullup_gate
-row::via1 7.35 $pullup_gate 0
-row::mark x 7.35 1.285
-
-# Pull-up source to VDD
-row::rect metal1 8.975 2.475 9.235 3.78
+# Load gate to VDD
+set load_height 1.1
+set load_contact [row::gate XL1 $load_height 0.1 0]
+row::reach VDD $x_load_vss $load_height
+row::path metal1 0.16 [list $load_contact $load_height] [list $x_load_vss $load_height]
 
 row::finish

@@ -1,10 +1,9 @@
 # LEF abstract clean-up
 
 # Magic writes every shape of a pin's net as the pin, poly included. This
-# keeps the metal of each pin, so that a router may reach an input on its
-# Metal1 bar or on its Metal3 track inside the cell, and drops the layers
-# that no router uses from pins and obstructions alike. A pin must have
-# Metal1.
+# keeps the metal of each pin, which in the row cells is Metal1 alone, and
+# drops the layers that no router uses from pins and obstructions alike. A
+# pin must have Metal1.
 #
 #   tclsh tcl/layout/lef.tcl IN.lef OUT.lef
 

@@ -21,6 +21,13 @@ namespace eval row {
     variable cell ""
     variable width 0
     variable devices {}
+    variable contacts {}
+    variable placed
+    array set placed {}
+
+    # Generated device cells, by kind and size
+    variable generated
+    array set generated {}
 }
 
 # Round to the manufacturing grid
@@ -46,6 +53,9 @@ proc row::start {name sites} {
     variable cell $name
     variable width [row::grid [expr {$sites * $site}]]
     variable devices {}
+    variable contacts {}
+    variable placed
+    array unset placed
 
     # Start from an empty cell, never from an older build
     file delete -force [file join [row::build_mag] $name.mag]
@@ -68,12 +78,12 @@ proc row::start {name sites} {
     }
 }
 
-# Read terminal boxes of a generated device
+# Read the shapes of a generated device
 #
 # Magic writes the device cell in internal units (0.005 um with magscale 1 2).
-# Returns a dict: D, S, G -> {x1 y1 x2 y2} of the contact, in microns. The
-# placement uses G to put the gate contact where the recipe asks.
-proc row::device_terminals {devcell} {
+# Returns a dict: gate -> {x1 y1 x2 y2} of the channel, D and S -> the boxes
+# of the diffusion contacts, all in microns.
+proc row::device_shapes {devcell} {
     set path [file join [row::build_mag] $devcell.mag]
     set handle [open $path r]
     set text [read $handle]
@@ -84,25 +94,28 @@ proc row::device_terminals {devcell} {
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            if {$section in {ndiffc pdiffc polycont}} {
-                lappend contacts [list $section [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                    [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            set box [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            if {$section in {nmos pmos}} {
+                dict set result gate $box
+            } elseif {$section in {ndiffc pdiffc}} {
+                lappend contacts $box
             }
         }
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ ([DSG])$} $line -> layer lx ly name]} {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ ([DS])$} $line -> lx ly name]} {
             set lx [expr {$lx * 0.005}]
             set ly [expr {$ly * 0.005}]
-            foreach contact $contacts {
-                lassign $contact type x1 y1 x2 y2
-                if {$type eq $layer && $lx >= $x1 && $lx <= $x2 && $ly >= $y1 && $ly <= $y2} {
-                    dict set result $name [list $x1 $y1 $x2 $y2]
+            foreach box $contacts {
+                lassign $box x1 y1 x2 y2
+                if {$lx >= $x1 && $lx <= $x2 && $ly >= $y1 && $ly <= $y2} {
+                    dict set result $name $box
                 }
             }
         }
     }
-    foreach name {D S G} {
+    foreach name {gate D S} {
         if {![dict exists $result $name]} {
-            error "device cell $devcell has no terminal $name"
+            error "device cell $devcell has no $name"
         }
     }
     return $result
@@ -115,31 +128,115 @@ proc row::build_mag {} {
 }
 set row::build_mag [file normalize build/mag]
 
+# Generate a device cell once for each kind and size
+#
+# The generator draws no gate contact; row::gate adds one where the wiring
+# wants it. Returns the cell name and its shapes.
+proc row::generate {kind w l} {
+    variable cell
+    variable generated
+    set key [list $kind $w $l]
+    if {![info exists generated($key)]} {
+        set devcell [magic::gencell_makecell sg13g2::$kind w $w l $l nf 1 m 1 \
+            topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]
+        load $devcell -silent
+        row::save $devcell
+        load $cell -silent
+        set generated($key) [list $devcell [row::device_shapes $devcell]]
+    }
+    return $generated($key)
+}
+
 # Place a device of the schematic
 #
-# kind is sg13_lv_nmos or sg13_lv_pmos, x the gate centre, ygate the centre
-# of the gate contact, gate top or bottom. D sits left of the gate and S
-# right; the schematic's terminal order does not matter to LVS.
-proc row::device {name kind w l x ygate gate} {
+# kind is sg13_lv_nmos or sg13_lv_pmos, x the gate centre, and y the edge of
+# the channel on side (top or bottom), the side its gate is reached from.
+# D sits left of the gate and S right; the schematic's terminal order does
+# not matter to LVS.
+proc row::device {name kind w l x y side} {
     variable devices
-    variable cell
-    set top [expr {$gate eq "top" ? 1 : 0}]
-    set bottom [expr {$gate eq "bottom" ? 1 : 0}]
-    set devcell [magic::gencell_makecell sg13g2::$kind w $w l $l nf 1 m 1 \
-        topc $top botc $bottom viasrc 0 viadrn 0 viagate 0 full_metal 0]
-    load $devcell -silent
-    row::save $devcell
-    load $cell -silent
-    set boxes [row::device_terminals $devcell]
-    lassign [dict get $boxes G] gx1 gy1 gx2 gy2
+    variable placed
+    if {$side ni {top bottom}} {
+        error "device $name: side is $side, not top or bottom"
+    }
+    lassign [row::generate $kind $w $l] devcell shapes
+    lassign [dict get $shapes gate] gx1 gy1 gx2 gy2
+    set edge [expr {$side eq "top" ? $gy2 : $gy1}]
     set dx [row::grid [expr {$x - ($gx1 + $gx2) / 2.0}]]
-    set dy [row::grid [expr {$ygate - ($gy1 + $gy2) / 2.0}]]
+    set dy [row::grid [expr {$y - $edge}]]
     box ${dx}um ${dy}um ${dx}um ${dy}um
     getcell $devcell child 0 0 parent ${dx}um ${dy}um
     identify $name
     select clear
     lappend devices $name
-    return $devcell
+
+    # Keep the channel and contact rows for the wiring
+    lassign [dict get $shapes D] cx1 cy1 cx2 cy2
+    set placed($name) [dict create kind $kind x [row::grid $x] l $l \
+        bottom [row::grid [expr {$gy1 + $dy}]] top [row::grid [expr {$gy2 + $dy}]] \
+        contact_bottom [row::grid [expr {$cy1 + $dy}]] \
+        contact_top [row::grid [expr {$cy2 + $dy}]]]
+}
+
+# Place a device by its schematic name
+proc row::place {name x y side} {
+    row::device $name [schematic::get $name kind] [schematic::get $name w] \
+        [schematic::get $name l] $x $y $side
+}
+
+# Lay a chain of devices that share diffusion
+#
+# items alternates the nets of the diffusion contacts with the devices between
+# them, left to right, such as {VSS XD4 d2 XD3 Y}. x0 is the centre of the
+# first contact, y and side as in row::device. Each device must join its two
+# neighbouring nets in the schematic. The devices of a chain share contacts,
+# so they need one kind and size: beside a wider device's contact, a narrow
+# gate comes 0.04 um from its diffusion, and the contacts overlap in part.
+# Returns the x of every item, contacts and gates alike.
+proc row::chain {items x0 y side} {
+    variable contacts
+    variable placed
+    set count [llength $items]
+    if {$count < 3 || $count % 2 == 0} {
+        error "chain {$items} does not alternate nets and devices"
+    }
+    set first [lindex $items 1]
+    set x [row::grid $x0]
+    set positions [list $x]
+    for {set i 1} {$i < $count} {incr i 2} {
+        set name [lindex $items $i]
+        set nets [lsort [list [lindex $items [expr {$i - 1}]] [lindex $items [expr {$i + 1}]]]]
+
+        # Check the device against the schematic
+        set ends [lsort [list [schematic::get $name drain] [schematic::get $name source]]]
+        if {$ends ne $nets} {
+            error "chain: $name joins [join $ends { and }], not [join $nets { and }]"
+        }
+        foreach field {kind w l} {
+            if {[schematic::get $name $field] != [schematic::get $first $field]} {
+                error "chain: $name differs from $first in $field"
+            }
+        }
+
+        # Place the device with its left contact on the last one
+        lassign [row::generate [schematic::get $name kind] [schematic::get $name w] \
+            [schematic::get $name l]] devcell shapes
+        lassign [dict get $shapes gate] gx1 gy1 gx2 gy2
+        lassign [dict get $shapes D] cx1 cy1 cx2 cy2
+        set offset [expr {($gx1 + $gx2 - $cx1 - $cx2) / 2.0}]
+        set gate [row::grid [expr {$x + $offset}]]
+        row::place $name $gate $y $side
+        set x [row::grid [expr {$gate + $offset}]]
+        lappend positions $gate $x
+    }
+
+    # Record the contacts for the wiring
+    for {set i 0} {$i < $count} {incr i 2} {
+        set info $placed([lindex $items [expr {max($i - 1, 1)}]])
+        lappend contacts [list [lindex $items $i] [lindex $positions $i] \
+            [dict get $info contact_bottom] [dict get $info contact_top] [dict get $info kind]]
+    }
+    return $positions
 }
 
 # Metal wire along one axis
@@ -176,41 +273,109 @@ proc row::via1 {x y {horizontal 1}} {
     row::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Place a device by its schematic name
-proc row::place {name x ygate gate} {
-    return [row::device $name [schematic::get $name kind] [schematic::get $name w] \
-        [schematic::get $name l] $x $ygate $gate]
-}
-
-# Via from Metal2 to Metal3
-proc row::via2 {x y} {
-    row::rect metal2 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
-    row::rect metal3 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
-    row::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Stacked vias from Metal1 to a Metal3 track
+# Poly contact with its Metal1 pad
 #
-# A lone stack needs the Metal2 minimum area (0.144 um2): its pad is
-# 0.50 by 0.42 um across the track, or 0.22 by 0.66 um along x = const.
-proc row::stack {x y {orient horizontal}} {
-    row::via1 $x $y 0
-    row::via2 $x $y
-    if {$orient eq "horizontal"} {
-        row::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.21}] [expr {$x + 0.25}] [expr {$y + 0.21}]
+# The pad is 0.26 um along x and 0.16 um tall, which keeps it clear of a
+# diffusion contact below, or turned when horizontal is 0, which keeps it
+# clear of a riser beside it.
+proc row::contact {x y {horizontal 1}} {
+    if {$horizontal} {
+        set dx 0.13
+        set dy 0.08
     } else {
-        row::rect metal2 [expr {$x - 0.11}] [expr {$y - 0.33}] [expr {$x + 0.11}] [expr {$y + 0.33}]
+        set dx 0.08
+        set dy 0.13
     }
+    row::rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    row::rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    row::rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# Vertical Metal2 riser between two heights
-proc row::riser {x y1 y2} {
-    row::path metal2 0.22 [list $x $y1] [list $x $y2]
+# Run a gate to a poly contact
+#
+# The gate of device name runs from its channel to height y, then along x by
+# dx, and ends in a contact there. Returns the x of the contact.
+proc row::gate {name y {dx 0} {horizontal 1}} {
+    variable placed
+    set info $placed($name)
+    set x [dict get $info x]
+    set half [expr {[dict get $info l] / 2.0}]
+    if {$y > [dict get $info top]} {
+        row::rect poly [expr {$x - $half}] [dict get $info top] [expr {$x + $half}] [expr {$y + $half}]
+    } else {
+        row::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [dict get $info bottom]
+    }
+    if {$dx != 0} {
+        row::rect poly $x [expr {$y - $half}] [expr {$x + $dx}] [expr {$y + $half}]
+    }
+    row::contact [expr {$x + $dx}] $y $horizontal
+    return [row::grid [expr {$x + $dx}]]
 }
 
-# Horizontal Metal3 track between stacks
-proc row::track {y x1 x2} {
-    row::path metal3 0.2 [list $x1 $y] [list $x2 $y]
+# Join the gates of two devices in one column
+proc row::link {lower upper} {
+    variable placed
+    set x [dict get $placed($lower) x]
+    if {abs($x - [dict get $placed($upper) x]) > 0.001} {
+        error "link: $lower and $upper are not in one column"
+    }
+    set half [expr {[dict get $placed($lower) l] / 2.0}]
+    row::rect poly [expr {$x - $half}] [dict get $placed($lower) top] \
+        [expr {$x + $half}] [dict get $placed($upper) bottom]
+}
+
+# Run Metal1 from a diffusion contact to height y
+#
+# Takes the contact of net at x nearest to y, so the recipe names what it
+# expects there. The strip is 0.16 um wide and ends with its centre at y.
+proc row::reach {net x y} {
+    variable contacts
+    set best ""
+    foreach contact $contacts {
+        lassign $contact name cx bottom top
+        if {$name ne $net || abs($cx - $x) > 0.001} continue
+        set distance [expr {max($bottom - $y, $y - $top, 0)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $bottom $top]
+        }
+    }
+    if {$best eq ""} {
+        error "reach: no contact of $net at x = $x"
+    }
+    lassign $best distance bottom top
+    row::rect metal1 [expr {$x - 0.08}] [expr {min($bottom, $y - 0.08)}] \
+        [expr {$x + 0.08}] [expr {max($top, $y + 0.08)}]
+}
+
+# Join the NMOS and PMOS contacts of a net in one column
+proc row::riser {net x} {
+    variable contacts
+    set bottom ""
+    set top ""
+    foreach contact $contacts {
+        lassign $contact name cx low high
+        if {$name ne $net || abs($cx - $x) > 0.001} continue
+        set bottom [expr {$bottom eq "" ? $low : min($bottom, $low)}]
+        set top [expr {$top eq "" ? $high : max($top, $high)}]
+    }
+    if {$bottom eq ""} {
+        error "riser: no contact of $net at x = $x"
+    }
+    row::rect metal1 [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] $top
+}
+
+# Tie every supply contact to its rail
+proc row::rails {} {
+    variable contacts
+    variable height
+    foreach contact $contacts {
+        lassign $contact net x bottom top kind
+        if {$net eq "VSS" && $kind eq "sg13_lv_nmos"} {
+            row::rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $top
+        } elseif {$net eq "VDD" && $kind eq "sg13_lv_pmos"} {
+            row::rect metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $height
+        }
+    }
 }
 
 # Check that every schematic device is placed once

@@ -1,0 +1,9 @@
+// Kit comparator for the path study
+module kit_eq32 (
+    input  wire [31:0] A,
+    input  wire [31:0] B,
+    input  wire        EN,
+    output wire        EQ
+);
+    assign EQ = EN & (A == B);
+endmodule

@@ -19,7 +19,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 
 | Cell | Function | Size | Status |
 |---|---|---|---|
-| `acrl_xnor2_1` | `Y = !(A ^ B)` | 21 sites, 10.08 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows; no Liberty yet, so not signed off |
+| `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows; no Liberty yet, so not signed off |
 
 Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet.
 
