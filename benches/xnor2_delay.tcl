@@ -88,7 +88,7 @@ proc xnor2_delay::deck {corner kitCell} {
         lappend lines "XLOAD_$design load_$design Y_$design AUX 0 sg13g2_inv_1" \
             "C_$design Y_$design 0 5f"
     }
-    lappend lines ".options trtol=1 reltol=1e-4 method=gear" \
+    lappend lines [path::options] \
         ".tran [format %.6g [expr {$period / 10}]] [format %.6g [expr {$time + $period}]]" \
         {*}$control .endc .end
     return [join $lines \n]\n

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This page lists what two reviews of the plan found, and tells you what covers
+This page lists what the reviews of the plan found, and tells you what covers
 each finding. Read it before you build a part, to find the rules that part
 must follow, and when you read ``signoff/pending``.
 
@@ -9,15 +9,17 @@ The design
 ----------
 
 The library holds ACRL cells for SG13G2 at a subthreshold supply, and a
-32-bit equality macro tiled from them. Only ``acrl_xnor2_1`` is built now.
+32-bit equality macro tiled from them. Only ``acrl_xnor2_1`` is built now,
+in the PMOS pre-drive style that the path study chose.
 Every other part is marked *not built* below. Its finding waits on the
 pending list under the key the table names, and the part lands only with the
 rule its row gives.
 
 Corner names follow *ACRL equality macro for SG13G2*, section Corners. The
-findings come from *Design review of the ACRL plan* (rows 1 to 10) and
-*Cases from a second review of the plan* (rows 11 to 15). Budget findings are
-held over.
+findings come from *Design review of the ACRL plan*, first round (rows 1 to
+10), from an earlier *Cases from a second review of the plan* (rows 11 to
+15), and from its second round, on budgets and the change to the fast gate
+style (rows B1 to B5 and C1 to C4).
 
 What covers acrl_xnor2_1 today
 ------------------------------
@@ -35,6 +37,12 @@ What covers acrl_xnor2_1 today
      - A ``[[fault]]`` in ``signoff/skew.toml`` that must fail ``low_level``
    * - *Sizing tables of the ACRL load and pull-up*
      - Load and pull-up currents by stack count and length
+   * - ``benches/xnor2_delay.tcl``
+     - Worst of eight arcs against ``sg13g2_xnor2_1`` at tt and ss, on the
+       schematic and on both cells' extracted netlists, printed in CI
+   * - *Path study*
+     - The comparator's cells sized against the kit comparator, levels at
+       all 20 points, currents in every state
 
 Findings
 --------
@@ -168,13 +176,92 @@ Findings
        stage sized for that load.
      - Load probe. ``review:eq_load``
 
+Second round: budgets and the fast gate style
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - A characterised macro needs far more decks than CI allows
+     - serious
+     - Not built. The macro and ``kit_eq32`` go into ``signoff/eq32.toml``
+       of kind analog, whose limits are locked. The macro's Liberty is an
+       OpenROAD timing model compared with one ngspice run.
+     - Every ``eq32:`` row, ``review:macro_timing_model``,
+       ``cells:acrl_eq32``
+   * - B2
+     - A levels bench with one instance for each state of an eight-input cell
+       is too large for CI
+     - serious
+     - Not built. The levels bench of the wide cells uses the state classes
+       that set the extremes, and a test compares it with a full-state run
+       at sf cold and fs hot. The path study's op deck already uses such
+       classes for the whole comparator.
+     - ``review:levels_reduced_bench``
+   * - B3
+     - Table indices of a few µs leave every ACRL-to-ACRL arc off the table
+     - serious
+     - Not built. The characteriser takes its indices from a timed run of
+       the slowest cell at its largest load at ss.
+     - ``acrl:liberty``, ``acrl:arcs``
+   * - B4
+     - A slice input has eight side states, and the slowest is not known
+     - serious
+     - Not built. The characteriser finds the slowest state of each edge
+       once, and a test runs all eight at one ss point.
+     - ``review:side_states``
+   * - B5
+     - Energy less leakage alone is ruled by the standing current of a
+       mismatch
+     - serious
+     - Not built. Each state's own standing current is subtracted, and one
+       pin is checked against a hand integral at tt and ss.
+     - ``review:energy_check``
+   * - C1
+     - The fast style's gain was measured without ``NE_N`` inverters,
+       headers or ``EN`` through ``PC_N``
+     - serious
+     - The path study runs the planned cells, gated and ungated, and times
+       every ``EN`` edge. Feeding ``Z`` to the reduction's pre-drive is a
+       candidate. The run on extracted cells waits for them.
+     - *Path study*, ``make path`` in CI, ``tests/path_check.test``,
+       ``review:path_extracted``, ``eq32:spec:delay_ratio``
+   * - C2
+     - A load flip-flop at mid-rail in ``.op`` inflates the idle ratio
+     - serious
+     - Not built for ``compare``. The path study's op deck drives the
+       comparator's inputs from ideal rails and loads ``EQ`` with nothing,
+       so no flip-flop is solved there. Its delay deck runs drivers and the
+       load flip-flop from a supply that is not measured.
+     - ``review:compare_storage_nodes``
+   * - C3
+     - A mismatch draws a standing current, so energy depends on how long
+       ``EN`` stays high
+     - moderate
+     - The path study gives the current in each state at every corner. The
+       energy window of ``compare`` is not built.
+     - *Path study tables*, ``review:compare_energy_window``
+   * - C4
+     - The changed limits were not the locked ones
+     - serious
+     - The three limits files are copied from the lock, and ``signoff lock``
+       passes in both configurations.
+     - ``lock`` in ``signoff run``
+
 Probes
 ------
 
 Two decks in ``benches/probes`` show rows 11 and 15 on the schematic. They
 are probes, not product cells or benches, and no configuration runs them.
-Their core copies the ``acrl_xnor2_1`` cell schematic of 2026-12-22, so
-compare it with the schematic before you trust a new run.
+Their core copies the first-style ``acrl_xnor2_1``, with its NMOS
+pre-drive, 0.15/4 µm pull-up and four-high load, not the cell as it is now.
 
 To run one, copy ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit``
 into a scratch folder beside the deck and run

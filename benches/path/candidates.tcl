@@ -4,7 +4,8 @@
 # overrides the shared sizes of that cell. Load is {count width}, a stack of
 # count minimum-length NMOS. Pull-up is {width length}. Feed names what
 # drives the reduction's pre-drive: local NE_N inverters (ne) or the slice's
-# ACRL node Z (z).
+# ACRL node Z (z). Period_scale lengthens the event period of a candidate
+# whose EQ would not settle within the corner's.
 
 namespace eval path {
     variable shared {
@@ -24,6 +25,7 @@ namespace eval path {
     # Candidates of the study, in report order
     variable candidates {
         nmos_predrive {
+            period_scale 4
             slice {style nmos pulldown 0.95 predrive 0.95 load {4 0.15} pullup {0.15 4.00}}
             nor {style nmos pulldown 1.50 predrive 0.95 load {4 0.15} pullup {0.15 4.00}}
         }

@@ -53,6 +53,15 @@ proc path::design {design} {
     return [list [comparator [candidate $name] [expr {$gating eq "gated"}]] acrl_eq32]
 }
 
+# Event period of a design, as a multiple of the corner's
+proc path::periodScale {design} {
+    if {$design eq "kit"} {
+        return 1
+    }
+    set sizes [candidate [lindex [split $design /] 0]]
+    return [expr {[dict exists $sizes period_scale] ? [dict get $sizes period_scale] : 1}]
+}
+
 # Operand and enable names in port order
 proc path::inputs {} {
     set names {}
@@ -100,6 +109,15 @@ proc path::events {} {
     return $events
 }
 
+# Transient options
+# Gear integration with trtol 1 and reltol 1e-4 matched a run with a 400th
+# of the period as its largest step within 1% at ss, where the defaults
+# drift by 6%. Subthreshold currents are picoamps, so abstol is 1e-14 A;
+# at the default 1e-12 A the slow corner stopped on "timestep too small".
+proc path::options {} {
+    return ".options trtol=1 reltol=1e-4 abstol=1e-14 method=gear"
+}
+
 # Kit models and cells, with the run's corner
 proc path::header {title process temp} {
     return [list "* $title" ".lib cornerMOSlv.lib mos_$process" \
@@ -110,9 +128,10 @@ proc path::header {title process temp} {
 # A kit sg13g2_inv_1 drives every input from an ideal source, and EQ carries
 # one sg13g2_dfrbpq_1 D input plus 10 fF. Drivers and the load flip-flop
 # run from AUX, which is not measured.
-proc path::delayDeck {top corner} {
+proc path::delayDeck {top corner {scale 1}} {
     variable delayCorners
     dict with delayCorners $corner {}
+    set period [expr {$period * $scale}]
     set lines [header "path study delay deck, $corner" $process $temp]
     lappend lines "VDD VDD 0 $vdd" "VAUX AUX 0 $vdd"
 
@@ -148,14 +167,12 @@ proc path::delayDeck {top corner} {
     }
     lappend lines "XDUT [join [inputs]] EQ VDD 0 $top" \
         "XLOAD Q 0 EQ AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE EQ 0 10f" \
-        ".options trtol=1 reltol=1e-4 method=gear" \
+        [options] \
         ".tran [format %.6g [expr {$period / 10}]] [format %.6g $stop]"
 
     # Measure every event
     # Crossings print from the event's start, since ngspice echoes six
-    # digits and absolute times at ss reach tens of ms. Gear integration with
-    # trtol 1 and reltol 1e-4 matched a run with a 400th of the period as its
-    # largest step within 1% at ss, where the defaults drift by 6%.
+    # digits and absolute times at ss reach tens of ms.
     set half [expr {$vdd / 2}]
     lappend lines .control "set num_threads=1" run "echo vdd $vdd > edges.txt"
     set index 0
@@ -353,7 +370,7 @@ proc path::main {arguments} {
     set started [clock milliseconds]
     puts "path: $command $design at $corner in $folder"
     if {$command eq "delay"} {
-        simulate $folder [delayDeck $top $corner] $netlist
+        simulate $folder [delayDeck $top $corner [periodScale $design]] $netlist
     } else {
         simulate $folder [opDeck $top $design $corner] $netlist
     }

@@ -13,7 +13,16 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 | `make` | builds every view into `build/` |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`make views` copies the built LEF into `lef/`, which is committed, and `make docs` writes the generated tables in `doc/` after a `make test`. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+`make test` also runs the path study at its accepted point against the kit comparator at tt and ss, and fails when the delay ratio is over 1.0. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+
+These targets are for the team, outside CI.
+
+| Command | What it does |
+|---|---|
+| `make views` | copies the built LEF into `lef/`, which is committed |
+| `make docs` | writes the generated sizing and levels tables in `doc/`, after a `make test` |
+| `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (about 3 CPU hours, one ngspice thread a run; use `make -jN study`) |
+| `make kit-netlist` | maps the kit comparator again with Yosys and ABC into `benches/path/kit_eq32.spice` |
 
 ## Cells
 
@@ -21,7 +30,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 |---|---|---|---|
 | `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows; no Liberty yet, so not signed off |
 
-Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet.
+Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 
 ## Layout
 
@@ -29,7 +38,7 @@ Everything else of the specification is listed in `signoff/pending`. `doc/acrl_x
 |---|---|
 | `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
 | `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer |
-| `benches/` | the `levels` bench and its post-processor, the sizing study, probes |
+| `benches/` | the `levels` bench and its post-processor, the path study (`benches/path`), the XNOR2 delay bench, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
 | `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/` | datasheet, sizing tables, levels table, delay study, design review table |
+| `doc/` | datasheet, path study, sizing tables, levels table, the first style's delay study, design review table |

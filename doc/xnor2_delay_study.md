@@ -1,8 +1,10 @@
 # XNOR2 delay study
 
+This study covers the first style of `acrl_xnor2_1`, with an all-NMOS pre-drive, which the library no longer uses. *Path study* replaced it, and `benches/xnor2_delay.tcl` times the cell as it is now. Keep this page for the record of why the style changed.
+
 This study times `acrl_xnor2_1` and five variants of it against the kit cell `sg13g2_xnor2_1` at schematic level. You use it to see how far active discharge of the control node `x`, or a stronger load, moves the cell toward the delay ratio of *ACRL equality macro for SG13G2* (section Specification rows), which asks for at most 1.0 at tt and ss.
 
-The decks are probes, not product benches. Their ACRL core copies the cell schematic of 2026-12-22.
+The decks are probes, not product benches. Their ACRL core copies the first-style cell schematic of 2026-12-22.
 
 ## Variants
 
