@@ -6,49 +6,65 @@
 
 | Pin | Direction | Function |
 |---|---|---|
-| `A`, `B` | input | operands, on Metal1 bars in the cell and on Metal3 tracks across it |
-| `Y` | output | `!(A ^ B)`, on a Metal1 strap |
+| `A`, `B` | input | operands, on Metal1 |
+| `Y` | output | `!(A ^ B)`, on Metal1 |
 | `VDD`, `VSS` | supply | Metal1 rails on the 3.78 um row, abutting |
 
 ## Circuit
 
-Two static inverters make `A_N` and `B_N`. The pull-down has two branches, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Y`. One PMOS pull-up feeds `Y` with its gate on the control node `x`. The pre-drive is two all-NMOS branches from `VDD` to `x` for the same terms, and a stack of four minimum-length NMOS with gates at `VDD` pulls `x` back to `VSS`. When `A` equals `B`, `x` rests at `VSS` and the pull-up is fully on. When they differ, the pre-drive lifts `x` to 12% to 25% of `VDD` and the pull-up weakens by about an order of magnitude while the pull-down wins.
+Two static inverters make `A_N` and `B_N`. The pull-down has two NMOS branches, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Y`. One PMOS pull-up feeds `Y` with its gate on the control node `x`. The pre-drive is two PMOS branches from `VDD` to `x` that conduct for the same terms, `A_N`·`B` for `A & !B` and `B_N`·`A` for `B & !A`. One minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`.
+
+When `A` equals `B`, `x` rests at `VSS` and the pull-up is fully on. When they differ, the pre-drive lifts `x`, the pull-up weakens, and the pull-down wins. At fs and hot the slow PMOS pre-drive hardly lifts `x`, and the cell then works as a plain ratioed gate whose pull-down is strong enough on its own.
 
 | Devices | Size (W/L, um) |
 |---|---|
-| Input inverters | NMOS 0.30/0.13, PMOS 0.30/0.13 |
+| Input inverters | NMOS 0.60/0.13, PMOS 0.60/0.13 |
 | Pull-down, four NMOS | 0.95/0.13 |
-| Pull-up PMOS | 0.15/4 |
-| Pre-drive, four NMOS | 0.95/0.13 |
-| Load, four NMOS in series | 0.15/0.13 |
+| Pull-up PMOS | 0.70/0.13 |
+| Pre-drive, four PMOS | 0.60/0.13 |
+| Load, one NMOS | 0.30/0.13 |
 
-The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of these sizes. The 0.95 um width is the widest NMOS that keeps 0.31 um from the NWell and 0.3 um from the substrate tap's pSD. *Sizing tables of the ACRL load and pull-up* (`doc/sizing_tables.md`) give the currents behind the choice. A 0.15/0.13 um PMOS is weaker at ss, cold than any longer one, so the 4 um pull-up loses nothing at the slow corner and carries about a third of the minimum-length current at sf, cold.
+The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of these sizes. The pre-drive, load and pull-up follow the style that *Path study* chose for the comparator. The input inverters and the pull-up are wider than the study's slice, because this cell drives its own output load and its slowest arcs start at an inverter.
 
 ## Levels
 
-`doc/levels_table.md` lists the low level, high level and raised `x` at every corner, supply end and temperature end, from the levels runs of `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` on 2026-12-22.
+`doc/levels_table.md` lists the low level, high level and raised `x` at every corner, supply end and temperature end, from the levels runs of `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml`.
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| Low level | 3.04% of VDD | sf, 0.36 V, -40 °C | at most 10% |
-| High level | 98.53% of VDD | fs, 0.36 V, 85 °C | at least 90% |
+| Low level | 6.30% of VDD | fs, 0.44 V, 85 °C | at most 10% |
+| High level | 99.95% of VDD | fs, 0.36 V, 85 °C | at least 90% |
 
-`x` is a control node, not a logic output. Its resting value, with the pre-drive off, counts in the low-level row. Its raised value is reported and bounded by no row, since it sits well below `VDD` by design.
+`x` is a control node, not a logic output. Its resting value, with the pre-drive off, counts in the low-level row. Its raised value is reported and bounded by no row.
 
-With the planted swapped-input fault the low level reads 96.06% at sf, 0.36 V, -40 °C in the same skew run, so the fault fails the low-level row.
+With the planted swapped-input fault the low level reads 99.55% of VDD at sf, 0.36 V, -40 °C, so the fault fails the low-level row of the skew configuration.
+
+## Delay
+
+`benches/xnor2_delay.tcl` times all eight arcs of the cell and of `sg13g2_xnor2_1` in one deck. A kit `sg13g2_inv_1` drives each input, and each output carries one kit `sg13g2_inv_1` input plus 5 fF. The ratio is the cell's worst arc over the kit cell's worst arc. On extracted netlists both cells come from `signoff extract`, so both carry their wiring. CI prints all four runs.
+
+| Netlists | Corner | Kit worst arc | Cell worst arc | Ratio |
+|---|---|---|---|---|
+| schematic | tt, 0.40 V, 25 °C | 35.03 ns, B falls with A high | 30.96 ns, B falls with A high | 0.88 |
+| schematic | ss, 0.36 V, -40 °C | 9.05 us, B falls with A high | 8.32 us, B falls with A low | 0.92 |
+| extracted | tt, 0.40 V, 25 °C | 35.97 ns, B falls with A high | 32.42 ns, B falls with A high | 0.90 |
+| extracted | ss, 0.36 V, -40 °C | 9.29 us, B falls with A high | 9.09 us, B falls with A low | 0.98 |
+
+These figures come from the runs of 2026-12-22 that left `build/xnor2_delay/`.
 
 ## Layout
 
 | Item | Value |
 |---|---|
-| Size | 21 sites, 10.08 × 3.78 um, 38.10 um² |
+| Size | 11 sites, 5.28 × 3.78 um, 19.96 um² |
 | Kit `sg13g2_xnor2_1` | 8 sites, 3.84 × 3.78 um, 14.52 um² |
-| Wiring capacitance after extraction | 14.3 fF |
-| Layers | devices and Metal1, Metal2 risers, Metal3 tracks |
+| Wiring capacitance after extraction | 6.73 fF |
+| Layers | devices, Metal1, and two short Metal2 straps on `B_N` and `x` |
 
-Sign-off on 2026-12-22 (`signoff run signoff/acrl.toml`) passed DRC, abutment in every pair and flip with kit cells, LVS (17 devices, 5 ports), extraction, LEF and originality. The cell is 2.6 times the kit cell's area.
+The recipe lays three chains of shared diffusion in each row through `row::chain`, one chain for each device width, with the inverters, the pull-down under the pre-drive, and the load under the pull-up. Each NMOS and PMOS pair in a column shares its poly gate. Sign-off passed DRC, abutment in every pair and flip with kit cells, LVS (14 devices, 5 ports), extraction, LEF, originality and both level rows. The cell is 1.4 times the kit cell's area.
 
 ## Known limits
 
-- No Liberty or Verilog yet, so no delay, energy or leakage figure is published. The schematic delay study (`doc/xnor2_delay_study.md`) finds the cell's worst delay into a kit inverter and 5 fF at 3.40 times that of `sg13g2_xnor2_1` at tt and 4.10 times at ss, cold. The slowest arcs are those where `Y` rises and the weak pull-up must carry it. The delay-ratio row of the specification is therefore at risk, and it stays pending.
-- The cell uses Metal2 and Metal3 inside. The inputs are offered to a router on their Metal3 tracks as well as on Metal1, but no block has been routed with the cell yet.
+- No Liberty or Verilog yet, so no energy, leakage or pin capacitance is published.
+- A mismatch draws a standing ratioed current, which a static kit cell does not. *Path study tables* give the comparator's current in each state.
+- The cell has not been routed in a block yet.
