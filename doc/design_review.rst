@@ -60,47 +60,53 @@ Findings
      - A long-channel NMOS load is stronger at cold, so the low level fails
        at sf_cold
      - serious
-     - The load is a stack of minimum-length NMOS, 4 × 0.15/0.13 µm.
-       Length is used only on the pull-up, which is 0.15/4 µm. Halo implants
-       make a 0.15/0.13 µm PMOS with its gate at VSS weaker at ss than any
-       longer one, so a longer pull-up costs nothing at ss and cuts its
-       current at sf. *Sizing tables of the ACRL load and pull-up* give the
-       currents by length. In the sign-off run of ``signoff/skew.toml``
-       the built cell's worst low level is 3.04% of VDD at sf_cold and its
-       worst high level is 98.53% of VDD at fs, 0.36 V, 85 °C.
+     - The load is minimum-length NMOS, set by width and the number in
+       series, and length is used only on a PMOS. *Sizing tables of the ACRL
+       load and pull-up* give the currents by length. The path study tried
+       one, two and three 0.30/0.13 µm in series and chose one. In the
+       sign-off run of ``signoff/skew.toml`` on 2026-12-22 the built
+       ``acrl_xnor2_1`` reads 0.02% of VDD as its low level at sf_cold and
+       6.30% at its worst point, fs, 0.44 V, 85 °C.
      - Levels bench, ``low_level`` and ``high_level`` in both
-       configurations. *Sizing tables of the ACRL load and pull-up*.
+       configurations. *Path study tables*, worst levels of every candidate.
    * - 2
      - A load weak enough for sf_cold leaves ``x`` high at ss and slows the
        rising output
      - serious
      - A sizing point must meet the levels at every corner and the delay
-       ratio at tt and ss. Still open for the built cell: the schematic
-       delay study gives 3.40 (tt) and 4.10 (ss) times the kit
-       ``sg13g2_xnor2_1``, and no variant tried reaches 1.0.
-     - *Sizing tables of the ACRL load and pull-up*. *XNOR2 delay study*.
-       ``review:sizing_delay``, ``acrl:spec:delay_ratio``
+       ratio at tt and ss. The PMOS pre-drive on the inverted inputs, with a
+       load of one 0.30/0.13 µm NMOS, does both. The path study accepts the
+       gated comparator with ``Z`` fed to the reduction at 0.457 (tt) and
+       0.482 (ss) of the kit comparator's worst edge, on schematics.
+       ``acrl_xnor2_1`` in the same style is 0.90 (tt) and 0.98 (ss) of
+       ``sg13g2_xnor2_1`` on both cells' extracted netlists.
+     - *Path study*, ``make path`` in CI, ``benches/xnor2_delay.tcl`` in CI,
+       ``review:path_extracted``, ``eq32:spec:delay_ratio``
    * - 3
      - Gating by pulling ``x`` to VDD adds a long wake-up that a delay timed
        from the operands misses
      - serious
-     - Not built. Gate in series with headers on ``PC_N`` and a clamp, and
-       let ``x`` rest at VSS. Time delay from the later of EN and operand.
-     - ``cells:acrl_eq4g_1``, ``cells:acrl_nor8g_1``,
-       ``cells:acrl_pctl_1``, ``acrl:spec:delay_ratio``
+     - Gate in series with headers on ``PC_N`` and a clamp, and let ``x``
+       rest at VSS. Time delay from the later of EN and operand. The path
+       study gates its cells this way and times every ``EN`` edge. The gated
+       cells are not built.
+     - *Path study*, ``cells:acrl_eq4g_1``, ``cells:acrl_nor8g_1``,
+       ``cells:acrl_pctl_1``, ``eq32:spec:delay_ratio``
    * - 4
      - The delay ratio is asked for at the lowest supply but was compared
        only at the nominal and slow supplies
      - serious
-     - Not built. A delay-ratio row at tt at the vmin limit, and both designs
-       reported at the measured vmin.
-     - ``acrl:spec:delay_ratio_low_supply``
+     - A delay-ratio row at tt at the vmin limit, and both designs reported
+       at the measured vmin. The path study runs tt at 0.30 V, where the
+       accepted point reads 0.473 on schematics. The macro's row is not
+       built.
+     - *Path study*, ``eq32:spec:delay_ratio_low_supply``, ``eq32:spec:vmin``
    * - 5
      - Macro Liberty needs more decks than its CI stage allows
      - serious
      - Not built. The first macro landing times one real deck and sets the
        stage budget from it.
-     - ``cells:acrl_eq32``, ``acrl:liberty``
+     - ``cells:acrl_eq32``, ``eq32:*`` rows, ``review:macro_timing_model``
    * - 6
      - Removing the ``PC_N`` clamp of ``acrl_eq4g_1`` barely moves idle
        current, so no row catches it
@@ -112,9 +118,11 @@ Findings
      - Static and idle currents read from a transient show settling and
        solver noise
      - serious
-     - Not built. Take every static and idle current from ``.op`` in each
-       state and report the worst state.
-     - ``acrl:spec:idle_current_ratio``, ``skew:spec:idle_current_ratio``
+     - Take every static and idle current from ``.op`` in each state and
+       report the worst state. The path study does so for every candidate at
+       five corners, and ``tests/path_check.test`` rebuilds one state's
+       current from separate runs of each cell. ``compare`` is not built.
+     - *Path study tables*, ``eq32:spec:idle_current_ratio``
    * - 8
      - The cut-control-node fault of ``acrl_nor8_1`` was named against a row
        that does not cover the cell
@@ -127,13 +135,14 @@ Findings
      - Not built. Search down from the top of the supply range in 10 mV
        steps, report the lowest point of the unbroken passing band, and give
        no figure when the floor passes or nothing passes.
-     - ``acrl:spec:vmin``, ``acrl:spec:vmin_slow``
+     - ``eq32:spec:vmin``, ``eq32:spec:vmin_slow``
    * - 10
      - With a long-channel load the swapped-input fault barely moves the low
        level, so it cannot fail
      - serious
-     - Fixed by the stacked load of row 1. In the same sign-off run the
-       swapped-input fault lifts the low level to 96.06% of VDD at sf_cold.
+     - Fixed by the minimum-length load of row 1. The fault was made again
+       for the PMOS pre-drive, and it lifts the low level to 99.55% of VDD
+       at sf_cold, where the clean cell reads 0.02%.
      - ``tests/faults/xnor2_swapped_predrive.patch``, failing ``low_level``
        in ``signoff/skew.toml``
    * - 11

@@ -52,6 +52,7 @@ proc path_post::read {file} {
     set vdd ""
     set events {}
     set holds {}
+    set counts {vdd 2 event 6 settle 4 hold 4}
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
@@ -59,7 +60,6 @@ proc path_post::read {file} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
         set kind [lindex $fields 0]
-        set counts {vdd 2 event 6 settle 4 hold 4}
         if {![dict exists $counts $kind]} {
             fail $where "unknown line kind '$kind'"
         }

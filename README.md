@@ -28,7 +28,7 @@ These targets are for the team, outside CI.
 
 | Cell | Function | Size | Status |
 |---|---|---|---|
-| `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows; no Liberty yet, so not signed off |
+| `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows. Its worst arc after extraction is 0.90 (tt) and 0.98 (ss) times that of `sg13g2_xnor2_1`. No Liberty yet, so not signed off. |
 
 Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 
