@@ -21,7 +21,7 @@ These targets are for the team, outside CI.
 |---|---|
 | `make views` | copies the built LEF into `lef/`, which is committed |
 | `make docs` | writes the generated sizing and levels tables in `doc/`, after a `make test` |
-| `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (about 3 CPU hours, one ngspice thread a run; use `make -jN study`) |
+| `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (3.4 CPU hours in the run of 2026-12-22, one ngspice thread a run; use `make -jN study`) |
 | `make kit-netlist` | maps the kit comparator again with Yosys and ABC into `benches/path/kit_eq32.spice` |
 
 ## Cells

@@ -103,7 +103,7 @@ These runs reproduce the plan's probes. The plan's probe, ungated with `Z` fed t
 | Command | What it runs | Time |
 |---|---|---|
 | `make path` | the accepted point and the kit design at tt and ss, with the ratio limit of 1.0 (part of `make test`) | 4 runs of about 200 s |
-| `make study` | every candidate, gated and ungated, at the three delay corners and 21 operating points, then the tables | 312 runs, 3.4 CPU hours, 32 minutes on 7 workers |
+| `make study` | every candidate, gated and ungated, at the three delay corners and 21 operating points, then the tables | 312 runs, 3.4 CPU hours, about half an hour on 7 workers |
 
 `PATH_BITS` replaces the bit list for one run, as in `PATH_BITS="$(seq -s ' ' 0 31)" tclsh benches/path/path.tcl delay kit tt FOLDER`.
 
