@@ -34,7 +34,7 @@ A gated design puts a PMOS header on `PC_N` in series with every pull-up and eve
 | Delay corners | tt 0.40 V 25 °C, ss 0.36 V -40 °C, tt 0.30 V 25 °C |
 | Levels and currents | `.op` of one comparator for each state class, on its own supply with its inputs tied to the rails, at the 20 points of the levels rows and at tt 0.40 V 25 °C |
 
-A run over all 32 bits of the kit design at tt and ss found bits 2, 7, 1, 25 and 0 slowest, in that order, so the event list holds them all. Every event must see `EQ` settle within 10% of its rail before the next event, or the run fails. `EN` rising on a mismatch is run too, and its `EQ` peak is printed.
+A run over all 32 bits of the kit design at tt and at ss found bits 1, 2 and 7 slowest at both corners, then 25 and 0, so the event list holds them all. That run used the earlier transient options of the sweep. Every event must see `EQ` settle within 10% of its rail before the next event, or the run fails. `EN` rising on a mismatch is run too, and its `EQ` peak is printed.
 
 The state classes put every slice in each of its 16 equal states, and in a single mismatch at each position, in each sense, with the other pairs held at 0 and at 1. The reduction sees no, one and every input high, and `EN` low meets equal and all-different operands.
 
