@@ -14,6 +14,7 @@
 set path_dir [file dirname [file normalize [info script]]]
 source [file join $path_dir candidates.tcl]
 source [file join $path_dir acrl_netlist.tcl]
+source [file join $path_dir .. ngspice.tcl]
 
 namespace eval path {
     variable root [file normalize [file join $path_dir .. ..]]
@@ -331,32 +332,9 @@ proc path::opDeck {top design point} {
     return [join $lines \n]\n
 }
 
-# Run ngspice in a folder
+# Run ngspice on a deck and its design netlist
 proc path::simulate {folder deck netlist} {
-    global env
-    file mkdir $folder
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    foreach {name text} [list deck.sp $deck design.spice $netlist] {
-        set channel [open [file join $folder $name] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-    set here [pwd]
-    cd $folder
-    set failed [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp >& ngspice.log
-    }]
-    cd $here
-    set log [file join $folder ngspice.log]
-    if {$failed} {
-        error "path: ngspice failed in $folder, see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line -nocase {^.*(error|not converge|timestep too small).*$} $text line]} {
-        error "path: ngspice reported \"[string trim $line]\" in $folder"
-    }
+    ngspice::run $folder [dict create deck.sp $deck design.spice $netlist]
 }
 
 # Program entry

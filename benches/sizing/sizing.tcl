@@ -1,5 +1,7 @@
 # Load and pull-up sizing tables
 
+source [file join [file dirname [file normalize [info script]]] .. ngspice.tcl]
+
 namespace eval sizing {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -110,35 +112,8 @@ proc sizing::slurp {path} {
 }
 
 # One ngspice run
-# Stops on a non-zero exit or on any error line in the log.
 proc sizing::run {folder text} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "sizing: PDK_ROOT is not set"
-    }
-    # lay out the run folder
-    file mkdir $folder
-    file copy -force \
-        [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    # run ngspice in the folder
-    set log [file join $folder ngspice.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp >& ngspice.log
-    }]
-    cd $here
-    # check the outcome
-    if {$failed} {
-        error "sizing: ngspice failed, see $log"
-    }
-    if {[regexp -line -nocase {^error.*$} [slurp $log] line]} {
-        error "sizing: ngspice reported \"$line\", see $log"
-    }
-    return $log
+    return [ngspice::run $folder [dict create deck.sp $text]]
 }
 
 # One number from a log
