@@ -7,8 +7,12 @@
 # make path     runs the path study at the accepted point, tt and ss (in make test)
 # make study    runs every candidate of the path study and writes its tables
 # make kit-netlist  maps the kit comparator again with Yosys
+# make extract  writes the netlists with parasitics of every cell (signoff extract)
+# make levels-compare  runs the wide cells' levels bench in every state (in make test)
+# make path-extracted  runs the path study on the extracted cells at tt and ss (in make test)
+# make path-cells  runs the path study on the cells, schematic and extracted, at every corner
 
-CELLS := acrl_xnor2_1
+CELLS := acrl_xnor2_1 acrl_eq4_1 acrl_nor8_1
 CONFIGS := acrl skew
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -24,16 +28,21 @@ CANDIDATES := nmos_predrive pmos_load1 pmos_load2 pmos_load3 \
               pmos_load1_small_pullup pmos_load1_z_feed
 STUDY_DESIGNS := $(foreach name,$(CANDIDATES),$(name)/gated $(name)/ungated)
 DELAY_CORNERS := tt ss tt_0v30
+CELL_DESIGNS := cells/schematic cells/extracted
+KIT_CELLS := sg13g2_xnor2_1 $(shell grep -o 'sg13g2_[a-z0-9_]*' benches/path/kit_eq32.spice | sort -u)
+WIDE_CELLS := acrl_eq4_1 acrl_nor8_1
+COMPARE_POINTS := sf_n40c_0v36 fs_85c_0v44
 LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 85c,\
                 $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
 
-.PHONY: all layout views docs test unit pending clean path study kit-netlist
+.PHONY: all layout views docs test unit pending clean path study kit-netlist \
+        extract levels-compare path-extracted path-cells
 .SECONDARY:
 .SECONDEXPANSION:
 
 all: layout
 
-layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/benches/levels.sp
 
 # Draw one cell in Magic, then clean its LEF and add the boundary
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(LAYOUT_SOURCES)
@@ -45,6 +54,39 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(LAYOUT_
 	tclsh tcl/layout/lef.tcl build/magic/$*.lef build/lef/$*.lef
 	$(PYTHON_EXE) tcl/layout/boundary.py build/gds/$*.gds build/lef/$*.lef
 
+# Write the levels deck from the function files
+# The Makefile is a source too, as CELLS names the cells.
+FUNCS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).func)
+
+build/benches/levels.sp: benches/levels_deck.tcl $(FUNCS) Makefile
+	tclsh benches/levels_deck.tcl reduced $@ $(FUNCS)
+
+# Netlists with parasitics, from signoff
+# The kit cells are sg13g2_xnor2_1 and those of the kit comparator.
+extract: $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/acrl.toml $*
+
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/acrl.toml sg13g2_$*
+
+# Reduced and full levels runs of a wide cell, CELL/POINT/MODE
+build/levels_compare/%/levels.txt: benches/levels_compare.tcl benches/levels_deck.tcl \
+		benches/ngspice.tcl build/extracted/$$(firstword $$(subst /, ,$$*)).spice
+	tclsh benches/levels_compare.tcl run $(subst /, ,$*) \
+		build/extracted/$(firstword $(subst /, ,$*)).spice $(@D)
+
+# Both runs of each wide cell must find the same worst levels
+levels-compare: $(foreach cell,$(WIDE_CELLS),$(foreach point,$(COMPARE_POINTS),\
+                  build/levels_compare/$(cell)/$(point)/reduced/levels.txt \
+                  build/levels_compare/$(cell)/$(point)/full/levels.txt))
+	@status=0; for cell in $(WIDE_CELLS); do for point in $(COMPARE_POINTS); do \
+		echo "levels compare: $$cell at $$point, reduced against full states"; \
+		tclsh benches/levels_compare.tcl compare build/levels_compare/$$cell/$$point/reduced/levels.txt \
+			build/levels_compare/$$cell/$$point/full/levels.txt || status=1; \
+	done; done; exit $$status
+
 # Read the row template from the kit
 build/kit_row.tcl: tcl/layout/kit_row.py
 	@mkdir -p build
@@ -53,6 +95,14 @@ build/kit_row.tcl: tcl/layout/kit_row.py
 # One path study run a folder, one ngspice thread each
 build/path/delay/%/edges.txt: $(PATH_SOURCES)
 	tclsh benches/path/path.tcl delay $(*D) $(*F) $(@D)
+
+# The cells' comparator also reads their netlists
+$(foreach corner,$(DELAY_CORNERS),build/path/delay/cells/schematic/$(corner)/edges.txt): \
+	$(foreach cell,$(WIDE_CELLS),cells/$(cell)/$(cell).spice)
+$(foreach corner,$(DELAY_CORNERS),build/path/delay/cells/extracted/$(corner)/edges.txt): \
+	$(WIDE_CELLS:%=build/extracted/%.spice)
+$(foreach corner,$(DELAY_CORNERS),build/path/delay/kit/extracted/$(corner)/edges.txt): \
+	$(KIT_CELLS:%=build/extracted/%.spice)
 
 build/path/op/%/levels.txt: $(PATH_SOURCES)
 	tclsh benches/path/path.tcl op $(*D) $(*F) $(@D)
@@ -64,6 +114,29 @@ path: $(foreach corner,tt ss,build/path/delay/kit/$(corner)/edges.txt \
 		echo "path: $(ACCEPTED) against kit_eq32 at $$corner"; \
 		tclsh benches/path/path_post.tcl -max 1.0 build/path/delay/kit/$$corner \
 			build/path/delay/$(ACCEPTED)/$$corner || exit 1; \
+	done
+
+# The cells' extracted comparator against the extracted kit comparator, with the limit
+path-extracted: $(foreach corner,tt ss,build/path/delay/kit/extracted/$(corner)/edges.txt \
+                  build/path/delay/cells/extracted/$(corner)/edges.txt)
+	@for corner in tt ss; do \
+		echo "path: cells/extracted against kit/extracted at $$corner"; \
+		tclsh benches/path/path_post.tcl -max 1.0 build/path/delay/kit/extracted/$$corner \
+			build/path/delay/cells/extracted/$$corner || exit 1; \
+	done
+
+# The cells' comparator against the kit comparator, schematic against
+# schematic and extracted against extracted
+path-cells: $(foreach corner,$(DELAY_CORNERS),build/path/delay/kit/$(corner)/edges.txt \
+              build/path/delay/kit/extracted/$(corner)/edges.txt \
+              $(foreach design,$(CELL_DESIGNS),build/path/delay/$(design)/$(corner)/edges.txt))
+	@for corner in $(DELAY_CORNERS); do \
+		echo "path: cells/schematic against kit at $$corner"; \
+		tclsh benches/path/path_post.tcl build/path/delay/kit/$$corner \
+			build/path/delay/cells/schematic/$$corner || exit 1; \
+		echo "path: cells/extracted against kit/extracted at $$corner"; \
+		tclsh benches/path/path_post.tcl build/path/delay/kit/extracted/$$corner \
+			build/path/delay/cells/extracted/$$corner || exit 1; \
 	done
 
 # Every candidate, gated and ungated, then the tables
@@ -78,6 +151,7 @@ kit-netlist:
 
 views: layout
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp build/benches/levels.sp benches/levels.sp
 
 # Tables from the sizing study and from the last sign-off runs
 docs:

@@ -31,6 +31,30 @@ test table-range {unequal raised x gives a range, equal ones one value} -body {
     list [regexp {\| 18\.3 to 18\.9 \|} $text] [regexp {\| 16\.2 \|} $text]
 } -result {1 1}
 
+# Worst of each cell, set by a different run for each cell and figure
+test table-cells {each cell's worst low and high name their run, in both orders} -body {
+    set cells [levels_table::cell_worst [file join $casesDir cells] cfg]
+    dict map {cell figures} $cells {
+        dict map {figure value} $figures {
+            list [format %.2f [lindex $value 0]] [lindex $value 1]
+        }
+    }
+} -result {cell_a {low {2.00 {cfg tt, 25 °C, 0.4 V, Y in s1}} high {97.22 {cfg sf, -40 °C, 0.36 V, Y in s4}}} cell_b {low {3.00 {cfg sf, -40 °C, 0.36 V, Y in s3}} high {97.50 {cfg tt, 25 °C, 0.4 V, Y in s2}}}}
+
+test table-cells-written {the cell table follows the run table} -body {
+    set root [file join $casesDir cells]
+    levels_table::write $output cfg [levels_table::rows $root cfg] \
+        [levels_table::cell_worst $root cfg]
+    set handle [open $output r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    lrange $lines end-1 end
+} -result {{| cell_a | 2.00 | cfg tt, 25 °C, 0.4 V, Y in s1 | 97.22 | cfg sf, -40 °C, 0.36 V, Y in s4 |} {| cell_b | 3.00 | cfg sf, -40 °C, 0.36 V, Y in s3 | 97.50 | cfg tt, 25 °C, 0.4 V, Y in s2 |}}
+
+test garbled-cells {a garbled voltage fails the cell table too} -body {
+    levels_table::cell_worst [file join $casesDir garbled] cfg
+} -returnCodes error -match glob -result {*voltage is not a number, found 0.3.9844*}
+
 # Inputs that must fail
 test garbled-number {a garbled voltage fails} -body {
     levels_table::rows [file join $casesDir garbled] cfg

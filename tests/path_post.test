@@ -51,6 +51,17 @@ test path_post-1.3 {equal worst edges give 1.0} -body {
     dict get [figures acrl_at_limit acrl_at_limit] delay_ratio
 } -result 1.0000
 
+test path_post-1.6 {an ACRL run without EN is set against the kit's data edges} -body {
+    set figures [figures kit_good acrl_no_enable]
+    list [dict get $figures kit_worst_ns] [dict get $figures kit_data_ns] \
+        [dict get $figures delay_ratio] [dict exists $figures acrl_hold_peak_pct]
+} -result {200.000 200.000 0.8000 0}
+
+test path_post-1.7 {the kit's slower EN edge is left out of a data ratio} -body {
+    list [dict get [figures kit_enable_worst acrl_no_enable] delay_ratio] \
+        [dict get [figures kit_enable_worst acrl_good] delay_ratio]
+} -result {0.8000 0.6000}
+
 test path_post-1.4 {worst rise and fall found when the worst comes first} -body {
     set edges [path_post::worst [path_post::read [case worst_first]]]
     lmap key {rise fall} {

@@ -26,9 +26,18 @@ stage "own tests" tclsh tests/all.tcl || status=1
 # Path study at the accepted point, against the kit comparator
 stage "path study at tt and ss" make --no-print-directory -j"$(nproc)" path || status=1
 
+# Netlists with parasitics of every cell and of sg13g2_xnor2_1
+stage "extraction" make --no-print-directory -j"$(nproc)" extract || status=1
+
+# Wide cells' levels bench, reduced against every state
+stage "levels of the wide cells in every state" \
+    make --no-print-directory -j"$(nproc)" levels-compare || status=1
+
+# Path study on the extracted cells
+stage "path study on the extracted cells at tt and ss" \
+    make --no-print-directory -j"$(nproc)" path-extracted || status=1
+
 # XNOR2 against the kit cell, schematic and extracted
-stage "extraction of acrl_xnor2_1 and sg13g2_xnor2_1" \
-    signoff extract signoff/acrl.toml acrl_xnor2_1 sg13g2_xnor2_1 || status=1
 for corner in tt ss; do
     stage "acrl_xnor2_1 delay at $corner, schematic" tclsh benches/xnor2_delay.tcl $corner \
         cells/acrl_xnor2_1/acrl_xnor2_1.spice build/xnor2_delay/schematic_$corner || status=1

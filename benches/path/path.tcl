@@ -6,7 +6,10 @@
 #   tclsh benches/path/path.tcl delay DESIGN CORNER FOLDER
 #   tclsh benches/path/path.tcl op DESIGN POINT FOLDER
 #
-# DESIGN is kit, or CANDIDATE/gated or CANDIDATE/ungated. A delay run times
+# DESIGN is kit or kit/extracted, CANDIDATE/gated or CANDIDATE/ungated, or
+# cells/schematic or cells/extracted, the comparator of the library's
+# cells. The extracted designs take the netlists of signoff extract from
+# build/extracted. A delay run times
 # every EQ edge of the event list and writes edges.txt. An op run solves the
 # comparator in every state class and writes levels.txt and currents.txt.
 # Each run has its own folder and one ngspice thread.
@@ -42,21 +45,80 @@ namespace eval path {
 # Design netlist text and its top subcircuit
 proc path::design {design} {
     variable root
-    if {$design eq "kit"} {
+    if {$design in {kit kit/extracted}} {
         set channel [open [file join $root benches path kit_eq32.spice]]
         set text [read $channel]
         close $channel
+        if {$design eq "kit/extracted"} {
+            set text [kitExtracted $text]
+        }
         return [list $text kit_eq32]
     }
+    if {[regexp {^cells/(schematic|extracted)$} $design -> view]} {
+        return [list [cellsComparator [cellNetlists $view]] acrl_eq32]
+    }
     if {![regexp {^([a-z0-9_]+)/(gated|ungated)$} $design -> name gating]} {
-        error "path: design '$design' is not kit or CANDIDATE/gated or CANDIDATE/ungated"
+        error "path: design '$design' is not kit, kit/extracted, cells/schematic,\
+            cells/extracted, CANDIDATE/gated or CANDIDATE/ungated"
     }
     return [list [comparator [candidate $name] [expr {$gating eq "gated"}]] acrl_eq32]
 }
 
+# Netlists of the library's cells
+# The schematics, or the netlists with parasitics that signoff extract
+# writes into build/extracted.
+proc path::cellNetlists {view} {
+    variable root
+    set text ""
+    foreach cell {acrl_eq4_1 acrl_nor8_1} {
+        set file [expr {$view eq "schematic" ? [file join $root cells $cell $cell.spice]
+            : [file join $root build extracted $cell.spice]}]
+        if {[catch {open $file} channel]} {
+            error "path: cannot read the $view netlist of $cell ($file)"
+        }
+        append text [read $channel] \n
+        close $channel
+    }
+    return $text
+}
+
+# Kit cells of the kit comparator
+proc path::kitCells {text} {
+    return [lsort -unique [regexp -all -inline {\msg13g2_[a-z0-9_]+} $text]]
+}
+
+# Kit comparator on extracted kit cells
+# The netlist of each kit cell that signoff extract writes is defined
+# inside kit_eq32, so that it stands for the kit's own netlist there alone.
+# The drivers and the load flip-flop keep the kit's netlists.
+proc path::kitExtracted {text} {
+    variable root
+    set cells {}
+    foreach cell [kitCells $text] {
+        set file [file join $root build extracted $cell.spice]
+        if {[catch {open $file} channel]} {
+            error "path: cannot read the extracted netlist of $cell ($file)"
+        }
+        append cells [read $channel] \n
+        close $channel
+    }
+    if {![regexp -line -indices {^\.subckt kit_eq32 .*$} $text where]} {
+        error "path: the kit netlist has no kit_eq32"
+    }
+    set end [lindex $where 1]
+    return [string range $text 0 $end]\n$cells[string range $text [expr {$end + 1}] end]
+}
+
+# Whether a design has an EN input
+# The plain cells have none: their comparator is eight acrl_eq4_1 and one
+# acrl_nor8_1, and EN waits for the gated cells.
+proc path::enabled {design} {
+    return [expr {![string match cells/* $design]}]
+}
+
 # Event period of a design, as a multiple of the corner's
 proc path::periodScale {design} {
-    if {$design eq "kit"} {
+    if {[string match kit* $design] || [string match cells/* $design]} {
         return 1
     }
     set sizes [candidate [lindex [split $design /] 0]]
@@ -77,7 +139,8 @@ proc path::inputs {} {
 # Each event is a dict: name, changes (input value ...), pin, edge (rise,
 # fall, settle or hold). A settle event moves many inputs at once and is
 # only checked for its final level. A hold event checks that EQ stays low.
-proc path::events {} {
+# Without enable, EN stays high and its events are left out.
+proc path::events {{enable 1}} {
     variable bits
     set events {}
     foreach base {0 1} {
@@ -97,6 +160,9 @@ proc path::events {} {
                     [dict create name $operand${bit}_back$base \
                     changes [list $operand$bit $base] pin $operand$bit edge rise]
             }
+        }
+        if {!$enable} {
+            continue
         }
         # EN off and on with equal operands
         lappend events [dict create name en_off$base changes {EN 0} pin EN edge fall] \
@@ -129,7 +195,7 @@ proc path::header {title process temp} {
 # A kit sg13g2_inv_1 drives every input from an ideal source, and EQ carries
 # one sg13g2_dfrbpq_1 D input plus 10 fF. Drivers and the load flip-flop
 # run from AUX, which is not measured.
-proc path::delayDeck {top corner {scale 1}} {
+proc path::delayDeck {top corner {scale 1} {enable 1}} {
     variable delayCorners
     dict with delayCorners $corner {}
     set period [expr {$period * $scale}]
@@ -137,7 +203,7 @@ proc path::delayDeck {top corner {scale 1}} {
     lappend lines "VDD VDD 0 $vdd" "VAUX AUX 0 $vdd"
 
     # Lay out the event times
-    set events [events]
+    set events [events $enable]
     set ramp [expr {$period / 1000.0}]
     set state [dict create]
     foreach name [inputs] {dict set state $name [expr {$name eq "EN"}]}
@@ -318,7 +384,7 @@ proc path::opDeck {top design point} {
         lappend lines "V$name vdd_$name 0 $vdd" \
             "X$name [join $pins] eq_$name vdd_$name 0 $top"
         lappend control "echo current $name \$&i(V$name) >> currents.txt"
-        if {$design eq "kit"} {
+        if {[string match kit* $design]} {
             set nodes [list eq [expr {[dict get $state EN] && [dict get $state A] eq [dict get $state B]}]]
         } else {
             set nodes [expected $state $gated]
@@ -348,7 +414,7 @@ proc path::main {arguments} {
     set started [clock milliseconds]
     puts "path: $command $design at $corner in $folder"
     if {$command eq "delay"} {
-        simulate $folder [delayDeck $top $corner [periodScale $design]] $netlist
+        simulate $folder [delayDeck $top $corner [periodScale $design] [enabled $design]] $netlist
     } else {
         simulate $folder [opDeck $top $design $corner] $netlist
     }

@@ -1,7 +1,8 @@
 # Path study post-processor
 
 # Reads the edges.txt of a kit run and of an ACRL run at one corner and
-# prints each design's worst EQ edge and their ratio.
+# prints each design's worst EQ edge and their ratio. An ACRL run without
+# EN edges is compared on data edges only.
 #
 #   tclsh benches/path/path_post.tcl ?-max RATIO? KIT_FOLDER ACRL_FOLDER
 #
@@ -152,10 +153,23 @@ proc path_post::report {kit acrl} {
             lappend lines [format {%s_%s_ns = %.3f} $label $key [expr {$delay * 1e9}]] \
                 "$label $key edge: $name"
         }
-        lappend lines [format {%s_hold_peak_pct = %.3f} $label [holdPeak $run]]
-        set worst($label) [lindex [dict get $edges worst] 0]
+        # Give the peak only where EN rose on a mismatch
+        if {[llength [dict get $run holds]] > 0} {
+            lappend lines [format {%s_hold_peak_pct = %.3f} $label [holdPeak $run]]
+        }
+        set worst($label) $edges
     }
-    lappend lines [format {delay_ratio = %.4f} [expr {$worst(acrl) / $worst(kit)}]]
+
+    # Compare over the groups of the ACRL run
+    # A design built from the plain cells has no EN, so its worst data edge
+    # is set against the kit's worst data edge alone.
+    set group worst
+    if {![dict exists $worst(acrl) enable]} {
+        set group data
+        lappend lines "ratio over data edges: the ACRL run has no EN edge"
+    }
+    lappend lines [format {delay_ratio = %.4f} \
+        [expr {[lindex [dict get $worst(acrl) $group] 0] / [lindex [dict get $worst(kit) $group] 0]}]]
     return $lines
 }
 

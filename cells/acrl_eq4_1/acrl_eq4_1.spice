@@ -66,7 +66,7 @@ XRBN3 x A3 rb3 VDD sg13_lv_pmos w=0.60u l=0.13u
 * ratioed pull-up of Z
 XU Z x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * load, one minimum-length NMOS with its gate at VDD
-XL x VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XL x VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 * static output inverter
 XNO NE Z VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPO NE Z VDD VDD sg13_lv_pmos w=0.60u l=0.13u

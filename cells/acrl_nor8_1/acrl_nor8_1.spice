@@ -58,5 +58,5 @@ XU2 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XU3 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XU4 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * load, one minimum-length NMOS with its gate at VDD
-XL x VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XL x VDD VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 .ends

@@ -445,3 +445,121 @@ proc row::save {name} {
     cellname filepath $name [row::build_mag]
     magic::save
 }
+
+# Additions for acrl_eq4_1
+
+# Turn a gate column to the drain of the inverter beside it
+#
+# The gate column of device name turns at height turn toward the drain
+# contact at x out and ends in a poly contact at height y, 0.15 um from the
+# drain on the column's side. A Metal1 plate joins the pad to the drain. The
+# inverter's output then crosses the channel in the column's poly, under
+# the tracks. Returns the x of the contact.
+proc row::turn {name out turn y} {
+    variable placed
+    variable contacts
+    set column [dict get $placed($name) x]
+    set net [schematic::get $name gate]
+    set side [expr {$column > $out ? 1 : -1}]
+    set pad [row::grid [expr {$out + 0.15 * $side}]]
+    set leg [row::grid [expr {$pad + 0.085 * $side}]]
+
+    # Find the drain of the gate's net nearest the contact
+    set best ""
+    foreach contact $contacts {
+        lassign $contact contact_net position bottom top
+        if {$contact_net ne $net || abs($position - $out) > 0.001} continue
+        set distance [expr {max($bottom - $y, $y - $top, 0)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $bottom $top]
+        }
+    }
+    if {$best eq ""} {
+        error "turn: no contact of $net at x = $out"
+    }
+    lassign $best distance bottom top
+
+    # Draw the poly, the contact and the plate
+    row::path poly [dict get $placed($name) l] [list $column $turn] [list $leg $turn] \
+        [list $leg $y]
+    row::contact $pad $y 0
+    row::rect metal1 [expr {$out - 0.08 * $side}] [expr {min($bottom, $y - 0.13)}] \
+        [expr {$pad + 0.08 * $side}] [expr {max($top, $y + 0.13)}]
+    return $pad
+}
+
+# Via from Metal1 to Metal2 on a wire
+#
+# Pads are 0.30 by 0.22 um, long along x, just enough for the Via1
+# enclosure rules. They are short of the minimum areas, so the via must
+# land on a Metal1 wire and carry a Metal2 wire.
+proc row::landing {x y} {
+    foreach layer {metal1 metal2} {
+        row::rect $layer [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    }
+    row::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Additions for acrl_nor8_1
+
+# Run a gate column to a height, with no contact
+#
+# The gate of device name runs from its channel to height y, where a poly
+# bar, turn or jumper meets it. Returns the x of the column.
+proc row::column {name y} {
+    variable placed
+    set info $placed($name)
+    set x [dict get $info x]
+    set half [expr {[dict get $info l] / 2.0}]
+    if {$y > [dict get $info top]} {
+        row::rect poly [expr {$x - $half}] [dict get $info top] [expr {$x + $half}] [expr {$y + $half}]
+    } else {
+        row::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [dict get $info bottom]
+    }
+    return $x
+}
+
+# Join gate columns below the NMOS row
+#
+# A poly bar at height y, under the diffusion, joins the gates of the named
+# devices. No other gate may stand between the first and the last.
+proc row::bar {names y} {
+    set columns [lmap name $names {row::column $name $y}]
+    row::path poly 0.13 [list [tcl::mathfunc::min {*}$columns] $y] \
+        [list [tcl::mathfunc::max {*}$columns] $y]
+}
+
+# Carry an inverter output across the channel in poly
+#
+# The inverter's NMOS and PMOS drains of net share the x out. A poly contact
+# sits beside each drain at heights low and high, in the break on side (1
+# right, -1 left), with a Metal1 plate to its drain, and a poly leg joins
+# the two contacts under the tracks. Returns the x of the leg.
+proc row::jumper {net out side low high} {
+    variable contacts
+    set pad [row::grid [expr {$out + 0.15 * $side}]]
+    set leg [row::grid [expr {$pad + 0.085 * $side}]]
+    row::path poly 0.13 [list $leg $low] [list $leg $high]
+    foreach y [list $low $high] {
+        # Find the drain nearest the contact
+        set best ""
+        foreach contact $contacts {
+            lassign $contact contact_net position bottom top
+            if {$contact_net ne $net || abs($position - $out) > 0.001} continue
+            set distance [expr {max($bottom - $y, $y - $top, 0)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $bottom $top]
+            }
+        }
+        if {$best eq ""} {
+            error "jumper: no contact of $net at x = $out"
+        }
+        lassign $best distance bottom top
+
+        # Draw the contact and its plate
+        row::contact $pad $y 0
+        row::rect metal1 [expr {$out - 0.08 * $side}] [expr {min($bottom, $y - 0.13)}] \
+            [expr {$pad + 0.08 * $side}] [expr {max($top, $y + 0.13)}]
+    }
+    return $leg
+}
