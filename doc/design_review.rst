@@ -9,8 +9,9 @@ The design
 ----------
 
 The library holds ACRL cells for SG13G2 at a subthreshold supply, and a
-32-bit equality macro tiled from them. Only ``acrl_xnor2_1`` is built now,
-in the PMOS pre-drive style that the path study chose.
+32-bit equality macro tiled from them. ``acrl_xnor2_1``, ``acrl_eq4_1`` and
+``acrl_nor8_1`` are built now, in the PMOS pre-drive style that the path
+study chose.
 Every other part is marked *not built* below. Its finding waits on the
 pending list under the key the table names, and the part lands only with the
 rule its row gives.
@@ -21,8 +22,8 @@ findings come from *Design review of the ACRL plan*, first round (rows 1 to
 15), and from its second round, on budgets and the change to the fast gate
 style (rows B1 to B5 and C1 to C4).
 
-What covers acrl_xnor2_1 today
-------------------------------
+What covers the built cells today
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,15 @@ What covers acrl_xnor2_1 today
    * - ``benches/levels.sp`` with ``benches/levels_post.tcl``
      - Rows ``low_level`` and ``high_level`` in ``signoff/acrl.toml`` and
        ``signoff/skew.toml``
+   * - ``benches/levels_deck.tcl``, ``benches/levels_compare.tcl``
+     - The levels deck written from each cell's function file, and the
+       wide cells' reduced states against all 256 states at sf cold and fs
+       hot, in CI
    * - ``tests/faults/xnor2_swapped_predrive.patch``
      - A ``[[fault]]`` in ``signoff/skew.toml`` that must fail ``low_level``
+   * - ``tests/faults/nor8_cut_control_node.patch``
+     - A ``[[fault]]`` in ``signoff/acrl.toml`` that must fail
+       ``high_level``
    * - *Sizing tables of the ACRL load and pull-up*
      - Load and pull-up currents by stack count and length
    * - ``benches/xnor2_delay.tcl``
@@ -79,9 +87,12 @@ Findings
        gated comparator with ``Z`` fed to the reduction at 0.457 (tt) and
        0.482 (ss) of the kit comparator's worst edge, on schematics.
        ``acrl_xnor2_1`` in the same style is 0.90 (tt) and 0.98 (ss) of
-       ``sg13g2_xnor2_1`` on both cells' extracted netlists.
-     - *Path study*, ``make path`` in CI, ``benches/xnor2_delay.tcl`` in CI,
-       ``review:path_extracted``, ``eq32:spec:delay_ratio``
+       ``sg13g2_xnor2_1`` on both cells' extracted netlists. After
+       extraction the wiring on ``x`` needed a stronger load, so
+       ``acrl_eq4_1`` has 0.40 and ``acrl_nor8_1`` 0.50. Their comparator is
+       0.602 (tt) and 0.704 (ss) of the kit comparator, both extracted.
+     - *Path study*, ``make path`` and ``make path-extracted`` in CI,
+       ``benches/xnor2_delay.tcl`` in CI, ``eq32:spec:delay_ratio``
    * - 3
      - Gating by pulling ``x`` to VDD adds a long wake-up that a delay timed
        from the operands misses
@@ -127,8 +138,12 @@ Findings
      - The cut-control-node fault of ``acrl_nor8_1`` was named against a row
        that does not cover the cell
      - minor
-     - Not built. The fault must fail ``high_level``.
-     - ``faults:cut_control_node``, ``cells:acrl_nor8_1``
+     - The fault cuts the four pull-up gates from ``x`` in schematic and
+       layout and ties them to VDD. In ``signoff run signoff/acrl.toml`` of
+       2026-12-23 it reads 7.60% of VDD as the high level at tt, 0.44 V,
+       85 °C, and fails ``high_level``.
+     - ``tests/faults/nor8_cut_control_node.patch``, its ``[[fault]]`` in
+       ``signoff/acrl.toml``
    * - 9
      - The vmin search had no defined ends
      - minor
@@ -209,11 +224,14 @@ Second round: budgets and the fast gate style
      - A levels bench with one instance for each state of an eight-input cell
        is too large for CI
      - serious
-     - Not built. The levels bench of the wide cells uses the state classes
-       that set the extremes, and a test compares it with a full-state run
-       at sf cold and fs hot. The path study's op deck already uses such
-       classes for the whole comparator.
-     - ``review:levels_reduced_bench``
+     - ``benches/levels_deck.tcl`` writes the levels bench from the cells'
+       function files. The wide cells take every equal state and each
+       single mismatch with the others held (the slice), or all low, all
+       high and each input alone (the reduction), and the deck gives the
+       reason. CI runs all 256 states of each at sf cold and fs hot and finds
+       the same worst level of every node.
+     - ``make levels-compare`` in CI, ``tests/levels_deck.test``,
+       ``tests/levels_compare.test``
    * - B3
      - Table indices of a few µs leave every ACRL-to-ACRL arc off the table
      - serious
@@ -239,9 +257,12 @@ Second round: budgets and the fast gate style
      - serious
      - The path study runs the planned cells, gated and ungated, and times
        every ``EN`` edge. Feeding ``Z`` to the reduction's pre-drive is a
-       candidate. The run on extracted cells waits for them.
-     - *Path study*, ``make path`` in CI, ``tests/path_check.test``,
-       ``review:path_extracted``, ``eq32:spec:delay_ratio``
+       candidate. The comparator of the built plain cells runs against the
+       kit comparator with both extracted, at tt, ss and tt 0.30 V, on data
+       edges only, as the plain cells have no ``EN``. The gated cells'
+       extracted run waits for them.
+     - *Path study*, ``make path`` and ``make path-extracted`` in CI,
+       ``tests/path_check.test``, ``eq32:spec:delay_ratio``
    * - C2
      - A load flip-flop at mid-rail in ``.op`` inflates the idle ratio
      - serious

@@ -13,24 +13,39 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 | `make` | builds every view into `build/` |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`make test` also runs the path study at its accepted point against the kit comparator at tt and ss, and fails when the delay ratio is over 1.0. `.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+`make test` also runs these benches, and fails on any of them.
+
+| Stage | What it checks |
+|---|---|
+| Path study at tt and ss | the study's accepted point against the kit comparator, on schematics, ratio at most 1.0 |
+| Extraction | `signoff extract` of every cell, of `sg13g2_xnor2_1` and of the kit comparator's kit cells |
+| Levels of the wide cells in every state | the levels bench's reduced states of `acrl_eq4_1` and `acrl_nor8_1` find the same worst levels as all 256 states, at sf cold and fs hot |
+| Path study on the extracted cells | the comparator of `acrl_eq4_1` and `acrl_nor8_1` against the kit comparator, both extracted, at tt and ss, ratio at most 1.0 |
+| XNOR2 delay | `acrl_xnor2_1` against `sg13g2_xnor2_1`, schematic and extracted, printed |
+
+`.ci/run` installs what is missing and runs both commands with an empty `HOME`.
 
 These targets are for the team, outside CI.
 
 | Command | What it does |
 |---|---|
-| `make views` | copies the built LEF into `lef/`, which is committed |
+| `make views` | copies the built LEF and the levels deck into `lef/` and `benches/levels.sp`, which are committed |
 | `make docs` | writes the generated sizing and levels tables in `doc/`, after a `make test` |
 | `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (3.4 CPU hours in the run of 2026-12-22, one ngspice thread a run; use `make -jN study`) |
 | `make kit-netlist` | maps the kit comparator again with Yosys and ABC into `benches/path/kit_eq32.spice` |
+| `make path-cells` | runs the comparator of the library's cells against the kit comparator at tt, ss and tt 0.30 V, schematic and extracted |
 
 ## Cells
 
 | Cell | Function | Size | Status |
 |---|---|---|---|
-| `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | passes DRC, abutment, LVS, extraction, LEF, originality and both level rows. Its worst arc after extraction is 0.90 (tt) and 0.98 (ss) times that of `sg13g2_xnor2_1`. No Liberty yet, so not signed off. |
+| `acrl_xnor2_1` | `Y = !(A ^ B)` | 11 sites, 5.28 × 3.78 um | Its worst arc after extraction is 0.90 (tt) and 0.98 (ss) times that of `sg13g2_xnor2_1`. |
+| `acrl_eq4_1` | `NE = (A0^B0) \| (A1^B1) \| (A2^B2) \| (A3^B3)` | 40 sites, 19.20 × 3.78 um | 4-bit equality slice with a static output inverter |
+| `acrl_nor8_1` | `Y = !(A0 \| ... \| A7)` | 38 sites, 18.24 × 3.78 um | wide reduction |
 
-Everything else of the specification is listed in `signoff/pending`. `doc/acrl_xnor2_1.md` is the cell's datasheet, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
+All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. No cell has Liberty yet, so none is signed off.
+
+Everything else of the specification is listed in `signoff/pending`. Each cell has its datasheet in `doc/`, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 
 ## Layout
 
@@ -38,7 +53,7 @@ Everything else of the specification is listed in `signoff/pending`. `doc/acrl_x
 |---|---|
 | `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
 | `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer |
-| `benches/` | the `levels` bench and its post-processor, the path study (`benches/path`), the XNOR2 delay bench, the sizing study, probes |
+| `benches/` | the `levels` bench with its writer, post-processor and full-state comparison, the path study (`benches/path`), the XNOR2 delay bench, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
 | `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/` | datasheet, path study, sizing tables, levels table, the first style's delay study, design review table |
+| `doc/` | datasheets, path study, sizing tables, levels table, the first style's delay study, design review table |

@@ -1,6 +1,6 @@
 # Path study
 
-This study sizes the cells of the 32-bit comparator `EQ = EN & (A == B)` against the same comparator in kit cells. You use it to see which ACRL style and sizes meet the levels at every corner and the delay ratio of *ACRL equality macro for SG13G2* (section Specification rows), and what each costs in standing current. It runs both whole comparators at transistor level, on schematics. The run on extracted cells comes with `acrl_eq4_1` and `acrl_nor8_1`.
+This study sizes the cells of the 32-bit comparator `EQ = EN & (A == B)` against the same comparator in kit cells. You use it to see which ACRL style and sizes meet the levels at every corner and the delay ratio of *ACRL equality macro for SG13G2* (section Specification rows), and what each costs in standing current. It runs both whole comparators at transistor level, on schematics, and the comparator of the library's cells `acrl_eq4_1` and `acrl_nor8_1` also on their extracted netlists (section The library's cells).
 
 ## The two designs
 
@@ -96,17 +96,38 @@ These runs reproduce the plan's probes. The plan's probe, ungated with `Z` fed t
 
 - The standing current of a mismatch. One bit different draws about 100 times the kit comparator's current at tt, 60 times at fs_hot and 20 times at ff_hot. A load of two in series would cut it by 2.3 times at tt, at the cost of the delay at ss.
 - The low level of the slice node `Z` at ff hot. There the fast NMOS load holds `x` at 23% of VDD against the series PMOS pre-drive, so the 0.50 pull-up stays nearly on against one 0.95 branch. In the sweep before the study, with a 0.60 slice pull-down, a 1.00 slice pull-up read 24.9% there against 8.3% with 0.50, which is why the pull-down is 0.95 and the pull-up 0.50.
-- With `Z` fed to the reduction, `Z`'s wire to the reduction loads the ratioed node. The extracted slice and the macro's wiring decide whether this holds.
+- With `Z` fed to the reduction, `Z`'s wire to the reduction loads the ratioed node. The macro's wiring decides whether this holds.
+- The wiring on `x`. The extracted cells needed wider loads than the study's 0.30 (section The library's cells), and the gated cells will need the same check.
+
+## The library's cells
+
+`acrl_eq4_1` and `acrl_nor8_1` are the plain cells of the comparator, with no `EN`. Eight slices feed the reduction, whose `Y` is `EQ`, and `EN` stays high. The ratio is then the worst data edge over the kit comparator's worst data edge, and `benches/path/path_post.tcl` says so in its report. The `EN` edges wait for the gated cells.
+
+Both designs run twice. On schematics the cells' comparator meets the kit comparator of the study. After extraction each cell comes from `signoff extract`, and so does each of the ten kit cells of `kit_eq32`, whose extracted netlists stand for the kit's own inside `kit_eq32` only. Neither design carries wiring between cells.
+
+| Corner | Kit worst edge, schematic | Cells, schematic | Ratio | Kit worst edge, extracted | Cells, extracted | Ratio |
+|---|---|---|---|---|---|---|
+| tt, 0.40 V | 191.2 ns | 91.15 ns, `EQ` falling after A16 leaves all-1 | 0.477 | 178.5 ns | 107.5 ns, `EQ` falling after A25 leaves all-1 | 0.602 |
+| ss, 0.36 V, -40 °C | 49.87 us | 23.68 us, `EQ` falling after A31 leaves all-1 | 0.475 | 46.99 us | 33.06 us, `EQ` rising after B16 returns to all-0 | 0.704 |
+| tt, 0.30 V | 2.056 us | 932 ns, `EQ` falling after A5 leaves all-1 | 0.453 | 1.895 us | 1.270 us, `EQ` rising after A16 returns to all-0 | 0.670 |
+
+Every kit worst edge is `EQ` rising after A2 returns to all-1. These figures come from the `make path-cells` run of 2026-12-23.
+
+The cells' loads are wider than the study's, 0.40 in the slice and 0.50 in the reduction against 0.30. At 0.30 the same run read 0.495, 0.671 and 0.560 on schematics but 0.809, 1.101 and 0.889 after extraction, so the extracted comparator missed the ratio at ss. The wiring on `x`, about 6.5 fF in each cell, is several times the gate load that the schematic carries there, and the weak load discharged it too slowly when a mismatch cleared. An exploratory sweep then changed only the load's width in the extracted netlists, with scripts outside the repository that are not kept. It read 0.767 at ss with 0.40 in both cells, 0.663 with 0.45 and 0.701 with 0.40 in the slice and 0.50 in the reduction. A wider slice load lets the pull-up fight the pull-down harder at ff, 0.44 V, 85 °C. The slice's worst low level over the 20 level points was 3.86% of VDD with 0.30 (at fs, 0.44 V, 85 °C), and 5.42% with 0.40, 8.00% with 0.45 and 10.44% with 0.50, each at ff hot. The reduction's pull-downs are six times its pull-up, and its worst low level stayed under 5% with a load of 0.60. The slice therefore takes 0.40 and the reduction 0.50.
+
+`make test` runs the extracted comparator and the extracted kit comparator at tt and ss (`make path-extracted`) and fails over a ratio of 1.0.
 
 ## Running
 
 | Command | What it runs | Time |
 |---|---|---|
 | `make path` | the accepted point and the kit design at tt and ss, with the ratio limit of 1.0 (part of `make test`) | 4 runs of about 200 s |
+| `make path-extracted` | the extracted cells' comparator and the extracted kit comparator at tt and ss, with the ratio limit of 1.0 (part of `make test`) | 4 runs of about 200 s |
+| `make path-cells` | the cells' comparator and the kit comparator at the three delay corners, schematic and extracted | 12 runs |
 | `make study` | every candidate, gated and ungated, at the three delay corners and 21 operating points, then the tables | 312 runs, 3.4 CPU hours, about half an hour on 7 workers |
 
 `PATH_BITS` replaces the bit list for one run, as in `PATH_BITS="$(seq -s ' ' 0 31)" tclsh benches/path/path.tcl delay kit tt FOLDER`.
 
 ## Not simulated
 
-These are schematic figures. The cells carry no diffusion areas and no wiring, while the kit design's cells carry their diffusion areas but no wiring either. There is no mismatch, and the levels of the wide cells use state classes rather than every state. Energy per compare is not measured here. The delay of `EN` rising is timed only from equal operands, and the `EQ` peak on a mismatch only at tt, ss and tt 0.30 V.
+The candidates' figures are schematic. Their cells carry no diffusion areas and no wiring, while the kit design's cells carry their diffusion areas but no wiring either. Only the library's cells and the kit comparator run extracted, and no run carries the wiring between cells. There is no mismatch, and the levels use state classes rather than every state. Energy per compare is not measured here. The delay of `EN` rising is timed only from equal operands, and the `EQ` peak on a mismatch only at tt, ss and tt 0.30 V.

@@ -1,0 +1,60 @@
+# acrl_eq4_1
+
+`acrl_eq4_1` is a 4-bit equality slice in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `NE` is high when any bit pair differs. A static inverter buffers the ratioed node `Z`, so `NE` is a full-swing output and `Z` sees only a short local load. You feed eight of them to `acrl_nor8_1` to make a 32-bit comparator.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| `A0` to `A3`, `B0` to `B3` | input | operand bits, on Metal1 |
+| `NE` | output | `(A0 ^ B0) \| (A1 ^ B1) \| (A2 ^ B2) \| (A3 ^ B3)`, on Metal1 |
+| `VDD`, `VSS` | supply | Metal1 rails on the 3.78 um row, abutting |
+
+`Z` and `x` are labelled in the layout for the benches. They are not pins.
+
+## Circuit
+
+Each bit has two static inverters for `A_N` and `B_N`, and two NMOS branches from `Z` to `VSS`, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Z`. A PMOS pre-drive of the same eight terms on the inverted inputs lifts the control node `x`. One PMOS pull-up feeds `Z` with its gate on `x`, and one minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`. This is the circuit of `acrl_xnor2_1` with four bits on one node.
+
+When every pair matches, `x` rests at `VSS`, the pull-up is fully on, `Z` is high and `NE` low. A mismatch turns on one branch and the pre-drive lifts `x`, so the pull-up weakens and `Z` falls.
+
+| Devices | Size (W/L, um) |
+|---|---|
+| Input inverters, eight | NMOS 0.30/0.13, PMOS 0.30/0.13 |
+| Pull-down, sixteen NMOS | 0.95/0.13 |
+| Pre-drive, sixteen PMOS | 0.60/0.13 |
+| Pull-up PMOS | 0.50/0.13 |
+| Load, one NMOS | 0.40/0.13 |
+| Output inverter | NMOS 0.60/0.13, PMOS 0.60/0.13 |
+
+The schematic `cells/acrl_eq4_1/acrl_eq4_1.spice` is the only source of these sizes. They are the slice of the accepted point of *Path study*, without its gating, and with a load of 0.40 in place of 0.30. The wiring on `x` after extraction slowed its discharge through the study's load, and *Path study* (section The library's cells) gives the runs that set the new width.
+
+## Levels
+
+The levels bench takes every equal state and each single mismatch in each bit and sense, with the other pairs all at 00 or all at 11, and judges `Z`, `x` and `NE`. The stage "levels of the wide cells in every state" of `make test` runs all 256 states at sf, 0.36 V, -40 °C and at fs, 0.44 V, 85 °C, and finds the same worst level of every node.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| Low level | 5.42% of VDD | `Z`, one mismatch, ff, 0.44 V, 85 °C | at most 10% |
+| High level | 99.71% of VDD | `Z`, all equal, fs, 0.36 V, 85 °C | at least 90% |
+
+These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` of 2026-12-23, whose runs `doc/levels_table.md` lists.
+
+## Layout
+
+| Item | Value |
+|---|---|
+| Size | 40 sites, 19.20 × 3.78 um, 72.58 um² |
+| Kit equivalent, four `sg13g2_xnor2_1` and one `sg13g2_nand4_1` | 68.95 um² |
+| Wiring capacitance after extraction | 27.08 fF in all, 7.12 fF on `Z`, 6.83 fF on `x` |
+| Layers | devices, Metal1, and five short Metal2 pieces on `x`, the longest 1.69 um |
+
+The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's typical Liberty. Each bit is the pull-down of `acrl_xnor2_1` under its pre-drive, with the B inverter on its left and the A inverter on its right, and the output inverter closes the row on the left. `Z` runs the whole row on the low track of the channel. `x` runs on Metal1 between the bits and crosses each bit on one short Metal2 piece, so the router keeps most vertical Metal2 tracks over the cell. Sign-off passed DRC, abutment in every pair and flip, LVS (52 devices, 11 ports), extraction, LEF, originality and both level rows.
+
+## Known limits
+
+- No Liberty or Verilog yet, so no delay, energy, leakage or pin capacitance is published for the cell alone. *Path study* gives the delay of the comparator built from it, 0.602 (tt) and 0.704 (ss) of the kit comparator's after extraction.
+- A mismatch draws a standing ratioed current, which a static kit cell does not.
+- `x` runs beside `Z`, `A` and `B` between bits, and about 4 fF of its capacitance is coupling to them.
+- The low level at ff hot is the cell's tightest row. A wider load or pull-up would raise it quickly.
+- The cell has not been routed in a block yet.

@@ -1,0 +1,63 @@
+# acrl_nor8_1
+
+`acrl_nor8_1` is an eight-input NOR in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `Y` is a ratioed node with no static buffer. In the comparator it takes the `NE` outputs of eight `acrl_eq4_1` and gives `EQ`.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| `A0` to `A7` | input | on Metal1 |
+| `Y` | output | `!(A0 \| A1 \| ... \| A7)`, on Metal1 |
+| `VDD`, `VSS` | supply | Metal1 rails on the 3.78 um row, abutting |
+
+`x` is labelled in the layout for the benches. It is not a pin.
+
+## Circuit
+
+Each input drives one NMOS pull-down from `Y` to `VSS` and a static inverter. The inverter's output gates one PMOS of the pre-drive, from `VDD` to the control node `x`. The pull-up is a PMOS from `VDD` to `Y` with its gate on `x`, and one minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`.
+
+With every input low, `x` rests at `VSS`, the pull-up is fully on and `Y` is high. Any high input turns on its pull-down and lifts `x`, so the pull-up weakens and `Y` falls. The pre-drive is PMOS on the inverted inputs, the polarity that *Path study* chose. The cell keeps its own inverters, so its pins are those of a plain NOR.
+
+| Devices | Size (W/L, um) |
+|---|---|
+| Input inverters, eight | NMOS 0.30/0.13, PMOS 0.30/0.13 |
+| Pull-down, eight NMOS | 1.50/0.13, drawn as two fingers of 0.75 |
+| Pre-drive, eight PMOS | 0.60/0.13 |
+| Pull-up PMOS | 2.00/0.13, drawn as four fingers of 0.50 |
+| Load, one NMOS | 0.50/0.13 |
+
+The schematic `cells/acrl_nor8_1/acrl_nor8_1.spice` is the only source of these sizes. They are the reduction of *Path study*, with local inverters in place of the slices' `Z`, and with a load of 0.50 in place of 0.30. The wiring on `x` after extraction slowed its discharge through the study's load, and *Path study* (section The library's cells) gives the runs that set the new width.
+
+## Levels
+
+The levels bench takes every input low, every input high, and each input alone high and alone low, and judges `Y` and `x`. The stage "levels of the wide cells in every state" of `make test` runs all 256 states at sf, 0.36 V, -40 °C and at fs, 0.44 V, 85 °C, and finds the same worst level of every node.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| Low level | 3.84% of VDD | `Y`, one input high, fs, 0.36 V, 85 °C | at most 10% |
+| High level | 99.89% of VDD | `Y`, every input low, fs, 0.36 V, 85 °C | at least 90% |
+
+These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` of 2026-12-23, whose runs `doc/levels_table.md` lists. At fs and hot one high input lifts `x` to only 8% (0.36 V) to 9% (0.44 V) of VDD, and the pull-downs, six times the pull-up's width, hold `Y` low on their own.
+
+## Planted fault
+
+`tests/faults/nor8_cut_control_node.patch` cuts the four pull-up gates from `x` in the schematic and the layout and ties them to `VDD`. Its header gives the reason for the tie. With the fault, `Y` with every input low reads 7.60% of VDD at tt, 0.44 V, 85 °C, so the fault fails the high-level row of `signoff/acrl.toml`.
+
+## Layout
+
+| Item | Value |
+|---|---|
+| Size | 38 sites, 18.24 × 3.78 um, 68.95 um² |
+| Kit equivalent, two `sg13g2_nor4_1` and one `sg13g2_and2_1` | 30.84 um² |
+| Wiring capacitance after extraction | 23.13 fF in all, 6.58 fF on `Y`, 6.35 fF on `x` |
+| Layers | devices and Metal1, no Metal2 |
+
+The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load stands alone at the left end, as it is wider than the inverter NMOS. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Sign-off passed DRC, abutment in every pair and flip, LVS (45 devices, 11 ports), extraction, LEF, originality and both level rows.
+
+## Known limits
+
+- No Liberty or Verilog yet, so no delay, energy, leakage or pin capacitance is published for the cell alone. *Path study* gives the delay of the comparator built from it.
+- The cell is 2.2 times the area of its kit equivalent, mostly for the eight local inverters and the wide pull-downs.
+- A high input draws a standing ratioed current, which a static kit cell does not.
+- `x` passes three poly bridges in series, and the extraction takes no wire resistance.
+- The cell has not been routed in a block yet.
