@@ -203,8 +203,8 @@ proc levels_deck::deck {cells mode} {
     if {$mode eq "reduced"} {
         lappend lines "*" \
             "* A cell of eight inputs has 256 states, and one instance for each makes a" \
-            "* deck of some 13,000 devices whose .op takes over a minute at ss, in each" \
-            "* of 24 runs. The wide cells take only the states that set the extremes." \
+            "* deck of some 13,000 devices whose .op takes about a minute at sf cold, in" \
+            "* each of 24 runs. The wide cells take only the states that set the extremes." \
             "* A slice's node Z sits highest (its worst high) in an equal state, and" \
             "* every equal state is taken. It sits lowest-driven in a single mismatch," \
             "* where one branch pulls against the pull-up and x is raised the least," \
