@@ -33,15 +33,20 @@ proc levels_table::where {folder} {
     return [list $corner $temp $vdd]
 }
 
+# Levels run folders of one configuration, in name order
+proc levels_table::folders {root config} {
+    set folders [glob -nocomplain -type d [file join $root $config spec levels *]]
+    if {[llength $folders] == 0} {
+        error "levels table: no levels runs of $config under $root"
+    }
+    return [lsort $folders]
+}
+
 # Collect the rows of every configuration
 proc levels_table::rows {root configs} {
     set rows {}
     foreach config $configs {
-        set folders [glob -nocomplain -type d [file join $root $config spec levels *]]
-        if {[llength $folders] == 0} {
-            error "levels table: no levels runs of $config under $root"
-        }
-        foreach folder [lsort $folders] {
+        foreach folder [folders $root $config] {
             lassign [where $folder] corner temp vdd
             lappend rows [list $config $corner $temp $vdd [run_figures $folder]]
         }
@@ -55,11 +60,7 @@ proc levels_table::rows {root configs} {
 proc levels_table::cell_worst {root configs} {
     set worst [dict create]
     foreach config $configs {
-        set folders [glob -nocomplain -type d [file join $root $config spec levels *]]
-        if {[llength $folders] == 0} {
-            error "levels table: no levels runs of $config under $root"
-        }
-        foreach folder [lsort $folders] {
+        foreach folder [folders $root $config] {
             lassign [where $folder] corner temp vdd
             set levels [levels::read [file join $folder levels.txt]]
             foreach node [dict get $levels nodes] {

@@ -324,11 +324,10 @@ proc row::link {lower upper} {
         [expr {$x + $half}] [dict get $placed($upper) bottom]
 }
 
-# Run Metal1 from a diffusion contact to height y
+# Diffusion contact of net at x nearest to height y
 #
-# Takes the contact of net at x nearest to y, so the recipe names what it
-# expects there. The strip is 0.16 um wide and ends with its centre at y.
-proc row::reach {net x y} {
+# Returns its bottom and top. The caller names itself in the error.
+proc row::nearest {caller net x y} {
     variable contacts
     set best ""
     foreach contact $contacts {
@@ -340,9 +339,17 @@ proc row::reach {net x y} {
         }
     }
     if {$best eq ""} {
-        error "reach: no contact of $net at x = $x"
+        error "$caller: no contact of $net at x = $x"
     }
-    lassign $best distance bottom top
+    return [lrange $best 1 2]
+}
+
+# Run Metal1 from a diffusion contact to height y
+#
+# Takes the contact of net at x nearest to y, so the recipe names what it
+# expects there. The strip is 0.16 um wide and ends with its centre at y.
+proc row::reach {net x y} {
+    lassign [row::nearest reach $net $x $y] bottom top
     row::rect metal1 [expr {$x - 0.08}] [expr {min($bottom, $y - 0.08)}] \
         [expr {$x + 0.08}] [expr {max($top, $y + 0.08)}]
 }
@@ -457,7 +464,6 @@ proc row::save {name} {
 # the tracks. Returns the x of the contact.
 proc row::turn {name out turn y} {
     variable placed
-    variable contacts
     set column [dict get $placed($name) x]
     set net [schematic::get $name gate]
     set side [expr {$column > $out ? 1 : -1}]
@@ -465,19 +471,7 @@ proc row::turn {name out turn y} {
     set leg [row::grid [expr {$pad + 0.085 * $side}]]
 
     # Find the drain of the gate's net nearest the contact
-    set best ""
-    foreach contact $contacts {
-        lassign $contact contact_net position bottom top
-        if {$contact_net ne $net || abs($position - $out) > 0.001} continue
-        set distance [expr {max($bottom - $y, $y - $top, 0)}]
-        if {$best eq "" || $distance < [lindex $best 0]} {
-            set best [list $distance $bottom $top]
-        }
-    }
-    if {$best eq ""} {
-        error "turn: no contact of $net at x = $out"
-    }
-    lassign $best distance bottom top
+    lassign [row::nearest turn $net $out $y] bottom top
 
     # Draw the poly, the contact and the plate
     row::path poly [dict get $placed($name) l] [list $column $turn] [list $leg $turn] \
@@ -536,25 +530,12 @@ proc row::bar {names y} {
 # right, -1 left), with a Metal1 plate to its drain, and a poly leg joins
 # the two contacts under the tracks. Returns the x of the leg.
 proc row::jumper {net out side low high} {
-    variable contacts
     set pad [row::grid [expr {$out + 0.15 * $side}]]
     set leg [row::grid [expr {$pad + 0.085 * $side}]]
     row::path poly 0.13 [list $leg $low] [list $leg $high]
     foreach y [list $low $high] {
         # Find the drain nearest the contact
-        set best ""
-        foreach contact $contacts {
-            lassign $contact contact_net position bottom top
-            if {$contact_net ne $net || abs($position - $out) > 0.001} continue
-            set distance [expr {max($bottom - $y, $y - $top, 0)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance $bottom $top]
-            }
-        }
-        if {$best eq ""} {
-            error "jumper: no contact of $net at x = $out"
-        }
-        lassign $best distance bottom top
+        lassign [row::nearest jumper $net $out $y] bottom top
 
         # Draw the contact and its plate
         row::contact $pad $y 0
