@@ -291,11 +291,11 @@ proc row::contact {x y {horizontal 1}} {
     row::rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# Run a gate to a poly contact
+# Run a gate column to a height, with no contact
 #
-# The gate of device name runs from its channel to height y, then along x by
-# dx, and ends in a contact there. Returns the x of the contact.
-proc row::gate {name y {dx 0} {horizontal 1}} {
+# The gate of device name runs from its channel to height y, where a poly
+# contact, bar, turn or jumper meets it. Returns the x of the column.
+proc row::column {name y} {
     variable placed
     set info $placed($name)
     set x [dict get $info x]
@@ -305,6 +305,17 @@ proc row::gate {name y {dx 0} {horizontal 1}} {
     } else {
         row::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [dict get $info bottom]
     }
+    return $x
+}
+
+# Run a gate to a poly contact
+#
+# The gate of device name runs from its channel to height y, then along x by
+# dx, and ends in a contact there. Returns the x of the contact.
+proc row::gate {name y {dx 0} {horizontal 1}} {
+    variable placed
+    set x [row::column $name $y]
+    set half [expr {[dict get $placed($name) l] / 2.0}]
     if {$dx != 0} {
         row::rect poly $x [expr {$y - $half}] [expr {$x + $dx}] [expr {$y + $half}]
     }
@@ -495,23 +506,6 @@ proc row::landing {x y} {
 }
 
 # Additions for acrl_nor8_1
-
-# Run a gate column to a height, with no contact
-#
-# The gate of device name runs from its channel to height y, where a poly
-# bar, turn or jumper meets it. Returns the x of the column.
-proc row::column {name y} {
-    variable placed
-    set info $placed($name)
-    set x [dict get $info x]
-    set half [expr {[dict get $info l] / 2.0}]
-    if {$y > [dict get $info top]} {
-        row::rect poly [expr {$x - $half}] [dict get $info top] [expr {$x + $half}] [expr {$y + $half}]
-    } else {
-        row::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [dict get $info bottom]
-    }
-    return $x
-}
 
 # Join gate columns below the NMOS row
 #
