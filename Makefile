@@ -11,6 +11,8 @@
 # make levels-compare  runs the wide cells' levels bench in every state (in make test)
 # make path-extracted  runs the path study on the extracted cells at tt and ss (in make test)
 # make path-cells  runs the path study on the cells, schematic and extracted, at every corner
+# make lib      characterises the cells into build/lib and build/verilog (in make)
+# make kit-lib  characterises the kit equivalents at the library's indices, for the datasheets
 
 CELLS := acrl_xnor2_1 acrl_eq4_1 acrl_nor8_1
 CONFIGS := acrl skew
@@ -35,12 +37,12 @@ COMPARE_POINTS := sf_n40c_0v36 fs_85c_0v44
 LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 85c,\
                 $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
 
-.PHONY: all layout views docs test unit pending clean path study kit-netlist \
+.PHONY: all layout lib kit-lib views docs test unit pending clean path study kit-netlist \
         extract levels-compare path-extracted path-cells
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: layout
+all: layout lib
 
 layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/benches/levels.sp
 
@@ -86,6 +88,28 @@ levels-compare: $(foreach cell,$(WIDE_CELLS),$(foreach point,$(COMPARE_POINTS),\
 		tclsh benches/levels_compare.tcl compare build/levels_compare/$$cell/$$point/reduced/levels.txt \
 			build/levels_compare/$$cell/$$point/full/levels.txt || status=1; \
 	done; done; exit $$status
+
+# Liberty at every corner and Verilog models, from the extracted cells
+# Two workers, one ngspice thread each. The Makefile names the cells.
+CHAR_SOURCES := $(wildcard tcl/char/*.tcl) benches/ngspice.tcl benches/levels_deck.tcl \
+                signoff/acrl.limits.toml Makefile
+LIBS := build/lib/acrl_tt.lib build/lib/acrl_ss.lib
+
+lib: $(LIBS)
+
+$(LIBS) $(CELLS:%=build/verilog/%.v) &: $(CHAR_SOURCES) $(FUNCS) \
+		$(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef)
+	tclsh tcl/char/char.tcl -workers 2 $(CELLS)
+
+# Kit equivalents of the cells, at the same corners and indices
+KIT_EQUIVALENTS := sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_and2_1
+KIT_LIBS := build/lib/kit_tt.lib build/lib/kit_ss.lib
+
+kit-lib: $(KIT_LIBS)
+
+$(KIT_LIBS) &: $(CHAR_SOURCES) $(KIT_EQUIVALENTS:%=benches/kit/%.func) \
+		$(KIT_EQUIVALENTS:%=build/extracted/%.spice) build/lib/acrl_ss.lib
+	tclsh tcl/char/char.tcl -workers 2 -kit $(KIT_EQUIVALENTS)
 
 # Read the row template from the kit
 build/kit_row.tcl: tcl/layout/kit_row.py
@@ -149,14 +173,18 @@ study: $(foreach corner,$(DELAY_CORNERS),build/path/delay/kit/$(corner)/edges.tx
 kit-netlist:
 	TMPDIR=/tmp yosys -q -c benches/path/kit_synth.tcl
 
-views: layout
+views: layout lib
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/benches/levels.sp benches/levels.sp
+	@mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # Tables from the sizing study and from the last sign-off runs
-docs:
+docs: $(LIBS) $(KIT_LIBS)
 	tclsh benches/sizing/sizing.tcl
 	tclsh benches/levels_table.tcl doc/levels_table.md $(CONFIGS)
+	tclsh tcl/char/summary.tcl doc/liberty_tables.md $(LIBS) $(KIT_LIBS)
 
 # Own tests, then the sign-off of each configuration
 test: all

@@ -51,6 +51,11 @@ What covers the built cells today
    * - *Path study*
      - The comparator's cells sized against the kit comparator, levels at
        all 20 points, currents in every state
+   * - ``tcl/char/char.tcl`` with ``tests/char.test``,
+       ``tests/char_checks.test`` and ``tests/char_models.test``
+     - Liberty at tt and ss and Verilog models, checked by ``signoff``
+       ``logic``, ``liberty`` and ``arcs``, and on ``acrl_eq4_1`` by the
+       second simulations that stand in for them
 
 Findings
 --------
@@ -235,22 +240,28 @@ Second round: budgets and the fast gate style
    * - B3
      - Table indices of a few µs leave every ACRL-to-ACRL arc off the table
      - serious
-     - Not built. The characteriser takes its indices from a timed run of
-       the slowest cell at its largest load at ss.
-     - ``acrl:liberty``, ``acrl:arcs``
+     - The characteriser takes its top slew and load from a timed run of
+       every cell into one kit flip-flop D input and 10 fF at ss, and sizes
+       each corner's windows from its own timed run. *Characterisation*
+       gives the indices.
+     - ``signoff`` ``liberty`` and ``arcs``; ``tests/char.test``
    * - B4
      - A slice input has eight side states, and the slowest is not known
      - serious
-     - Not built. The characteriser finds the slowest state of each edge
-       once, and a test runs all eight at one ss point.
-     - ``review:side_states``
+     - The characteriser runs all eight once for each edge at two table
+       points, and each table entry takes the slowest of the states found
+       there. At tt the slowest state by slew flips between a fast and a
+       slow input ramp, which a search at one point missed.
+     - ``tests/char_checks.test``, at every when arc of ``acrl_eq4_1``
+       and, for ``A0``, at an ss point
    * - B5
      - Energy less leakage alone is ruled by the standing current of a
        mismatch
      - serious
-     - Not built. Each state's own standing current is subtracted, and one
-       pin is checked against a hand integral at tt and ss.
-     - ``review:energy_check``
+     - Each state's own standing current, read at the ends of the same
+       run, is subtracted, split at the input's 50% point. Pin ``A`` of
+       ``acrl_xnor2_1`` is checked against a hand integral at tt and ss.
+     - ``tests/char_checks.test``; ``signoff`` ``arcs``
    * - C1
      - The fast style's gain was measured without ``NE_N`` inverters,
        headers or ``EN`` through ``PC_N``

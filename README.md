@@ -10,8 +10,10 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view into `build/` |
+| `make` | builds every view into `build/`: layout, LEF, the netlists with parasitics, and the Liberty and Verilog that the characteriser writes |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
+
+`make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints its time for each corner. *Characterisation* (`doc/characterisation.md`) tells you how it works.
 
 `make test` also runs these benches, and fails on any of them.
 
@@ -29,8 +31,9 @@ These targets are for the team, outside CI.
 
 | Command | What it does |
 |---|---|
-| `make views` | copies the built LEF and the levels deck into `lef/` and `benches/levels.sp`, which are committed |
-| `make docs` | writes the generated sizing and levels tables in `doc/`, after a `make test` |
+| `make kit-lib` | characterises the kit cells of the datasheets' kit equivalents at the library's indices, into `build/lib/kit_tt.lib` and `kit_ss.lib` |
+| `make views` | copies the built LEF, Liberty, Verilog and levels deck into `lef/`, `lib/`, `verilog/` and `benches/levels.sp`, which are committed |
+| `make docs` | writes the generated sizing, levels and Liberty tables in `doc/`, after a `make test` |
 | `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (3.4 CPU hours in the run of 2026-12-22, one ngspice thread a run; use `make -jN study`) |
 | `make kit-netlist` | maps the kit comparator again with Yosys and ABC into `benches/path/kit_eq32.spice` |
 | `make path-cells` | runs the comparator of the library's cells against the kit comparator at tt, ss and tt 0.30 V, schematic and extracted |
@@ -43,7 +46,7 @@ These targets are for the team, outside CI.
 | `acrl_eq4_1` | `NE = (A0^B0) \| (A1^B1) \| (A2^B2) \| (A3^B3)` | 40 sites, 19.20 × 3.78 um | 4-bit equality slice with a static output inverter |
 | `acrl_nor8_1` | `Y = !(A0 \| ... \| A7)` | 38 sites, 18.24 × 3.78 um | wide reduction |
 
-All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. No cell has Liberty yet, so none is signed off.
+All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. All three have Liberty at tt and ss and a Verilog model, from `make lib`. `signoff` passes `logic`, `liberty` and `arcs` for `acrl_xnor2_1` and `acrl_nor8_1`. It cannot run `logic` and `arcs` on `acrl_eq4_1`, whose decks probe its pin `NE` as `v(ne)`, which ngspice reads as an operator, so second simulations in `tests/` stand in and `signoff/pending` lists both. No cell is signed off while that list holds rows.
 
 Everything else of the specification is listed in `signoff/pending`. Each cell has its datasheet in `doc/`, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 
@@ -53,6 +56,8 @@ Everything else of the specification is listed in `signoff/pending`. Each cell h
 |---|---|
 | `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
 | `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer |
+| `tcl/char/` | characteriser: arcs, decks, worker pool, measures, Liberty and Verilog writers, summary tables |
+| `lib/`, `verilog/` | committed Liberty at tt and ss, and Verilog models |
 | `benches/` | the `levels` bench with its writer, post-processor and full-state comparison, the path study (`benches/path`), the XNOR2 delay bench, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |
 | `tests/` | tcltest tests (`tests/all.tcl`), inputs in `tests/cases`, planted faults in `tests/faults` |

@@ -40,6 +40,12 @@ The levels bench takes every equal state and each single mismatch in each bit an
 
 These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` of 2026-12-23, whose runs `doc/levels_table.md` lists.
 
+## Timing and power
+
+`make lib` characterises the cell at tt and ss, and *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF, from the run of 2026-12-23, beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At tt the slowest state by delay has the other pairs at 11, and the slowest falling slew at a slow ramp has them at 00.
+
+`signoff` cannot run its `logic` and `arcs` checks on this cell, as its decks probe the output as `v(ne)`, which ngspice reads as an operator. `signoff/pending` lists both, and a second simulation of every `when` arc at tt and ss stands in (*Characterisation*, section Checks).
+
 ## Layout
 
 | Item | Value |
@@ -53,7 +59,7 @@ The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's 
 
 ## Known limits
 
-- No Liberty or Verilog yet, so no delay, energy, leakage or pin capacitance is published for the cell alone. *Path study* gives the delay of the comparator built from it, 0.602 (tt) and 0.704 (ss) of the kit comparator's after extraction.
+- `signoff` signs off neither its Liberty nor its model, for the reason above.
 - A mismatch draws a standing ratioed current, which a static kit cell does not.
 - `x` runs beside `Z`, `A` and `B` between bits, and about 4 fF of its capacitance is coupling to them.
 - The low level at ff hot is the cell's tightest row. A wider load or pull-up would raise it quickly.

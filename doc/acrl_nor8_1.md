@@ -43,6 +43,10 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 
 `tests/faults/nor8_cut_control_node.patch` cuts the four pull-up gates from `x` in the schematic and the layout and ties them to `VDD`. Its header gives the reason for the tie. With the fault, `Y` with every input low reads 7.60% of VDD at tt, 0.44 V, 85 °C, so the fault fails the high-level row of `signoff/acrl.toml`.
 
+## Timing and power
+
+`make lib` characterises the cell at tt and ss, and *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF, from the run of 2026-12-23, beside `sg13g2_nor4_1` and `sg13g2_and2_1` of its kit equivalent. Every input is negative unate with one side state, all other inputs low.
+
 ## Layout
 
 | Item | Value |
@@ -56,7 +60,6 @@ The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typica
 
 ## Known limits
 
-- No Liberty or Verilog yet, so no delay, energy, leakage or pin capacitance is published for the cell alone. *Path study* gives the delay of the comparator built from it.
 - The cell is 2.2 times the area of its kit equivalent, mostly for the eight local inverters and the wide pull-downs.
 - A high input draws a standing ratioed current, which a static kit cell does not.
 - `x` passes three poly bridges in series, and the extraction takes no wire resistance.

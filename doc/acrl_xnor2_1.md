@@ -52,6 +52,10 @@ With the planted swapped-input fault the low level reads 99.55% of VDD at sf, 0.
 
 These figures come from the runs of 2026-12-22 that left `build/xnor2_delay/`.
 
+## Timing and power
+
+`make lib` characterises the cell at tt and ss, and `make kit-lib` characterises `sg13g2_xnor2_1` in the same way at the same table indices (*Characterisation*). *Liberty tables* gives the figures of both at an input slew of 87.5 ns and a load of 3 fF, from the runs of 2026-12-23. There the cell's worst delay is 0.94 (tt) and 0.90 (ss) of the kit cell's, and its rise plus fall energy is 2.0 (tt) and 1.3 (ss) times the kit cell's. Its pins load a driver slightly less than the kit cell's. In a mismatch it draws 42.5 nW at tt, where the kit cell leaks 19.5 pW in its worst state.
+
 ## Layout
 
 | Item | Value |
@@ -65,6 +69,6 @@ The recipe lays three chains of shared diffusion in each row through `row::chain
 
 ## Known limits
 
-- No Liberty or Verilog yet, so no energy, leakage or pin capacitance is published.
+- The standing current of a mismatch sets its power whenever its inputs differ for long.
 - A mismatch draws a standing ratioed current, which a static kit cell does not. *Path study tables* give the comparator's current in each state.
 - The cell has not been routed in a block yet.

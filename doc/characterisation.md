@@ -1,0 +1,98 @@
+# Characterisation
+
+`make lib` characterises every cell on the netlist with parasitics that `signoff extract` writes, at the two corners of the library's limits file, and writes the views a digital flow reads.
+
+| View | Path | Committed copy |
+|---|---|---|
+| Liberty at tt, 0.40 V, 25 °C | `build/lib/acrl_tt.lib` | `lib/acrl_tt.lib` |
+| Liberty at ss, 0.36 V, -40 °C | `build/lib/acrl_ss.lib` | `lib/acrl_ss.lib` |
+| Verilog model of each cell | `build/verilog/CELL.v` | `verilog/CELL.v` |
+
+`make views` copies the built views into `lib/` and `verilog/`, and `signoff run signoff/acrl.toml` checks that the committed copies equal the built ones. *Liberty tables* (`doc/liberty_tables.md`, written by `make docs`) gives each cell's delay, energy, leakage and pin capacitance at one table point.
+
+## How it runs
+
+The characteriser is `tcl/char/char.tcl`. It reads each cell's function file, finds its arcs, and writes one ngspice deck for each step below. Each deck runs in its own folder under `build/char/CORNER` with one ngspice thread, through two workers (`-workers N` changes the number).
+
+| Step | Decks | What it gives |
+|---|---|---|
+| Timed run | one a corner, every cell | the table tops, and the settling window of each corner |
+| Side-state search | two for each arc with more than one side state | the candidate side states of each output edge |
+| Tables | one for each arc and output edge | delay, slew, energy and input charge at every table point |
+| Leakage | one a cell | supply power in every input state, from `.op` |
+
+A table deck holds one instance of the cell for each load of the table and candidate side state, each with its own supply and an ammeter on the switching pin. It drives every slew of the table in turn, and each edge starts from the operating point of its first state, as `signoff` does.
+
+## Tables
+
+| Item | Value |
+|---|---|
+| Delay threshold | 50% of VDD |
+| Slew thresholds | 20% and 80% of VDD |
+| Driver | straight ramp, whose 20% to 80% time is the slew index |
+| Table size | 5 slews by 5 loads |
+| Slew index | 1/256, 1/64, 1/16, 1/4 and 1 of the top slew |
+| Load index | 1/16, 1/8, 1/4, 1/2 and 1 of the top load |
+| Units | ns, pF, pJ, pW |
+
+The top slew and load come from the timed run at ss. There each cell drives one `sg13g2_dfrbpq_1` D input and 10 fF of wire, the plan's load on `EQ` and the largest that a cell of the comparator drives. The slowest output slew of any cell becomes the top slew, and the charge into the load over the swing gives the top load, each rounded up to two digits. The same indices serve both corners, so a tt table also covers the slow edges that an ss-sized block sees.
+
+Each corner's window is four times the slowest edge of its own timed run, after the input ramp. A measure that finds no crossing, or an output that does not end within 10% of its rail, stops the characteriser with the cell, arc and corner named.
+
+## Arcs and side states
+
+An input that passes an edge in one sense only gets one unate arc. A binate input gets one arc for each sense, with a `when` of the side inputs that hold one value across that sense (`B` and `!B` for `acrl_xnor2_1`, the partner bit for a slice input), and a plain `non_unate` arc whose delays and slews are the greatest of its `when` arcs, entry by entry.
+
+A slice input's `when` allows eight side states, the other three pairs each at 00 or 11. The side-state search runs all of them at two table points, the middle slew with the top load and the top slew with the middle load, rising and falling. The slowest state by delay and the slowest by slew at each point are the edge's candidates, and each table entry takes the greatest delay and the greatest slew of the candidates, with the energy of the slowest. The search writes the candidates to `build/char/CORNER/side_states.txt`.
+
+Two points are needed because the order of the side states turns over. At tt, with a fast ramp and a large load, the falling `NE` is slowest with the other pairs at 11, and with a slow ramp and a small load it is slowest with them at 00, by up to 23% in slew. A search at the first point alone left three slews of `acrl_eq4_1` out of the arc limit in `tests/char_checks.test`.
+
+## Power and capacitance
+
+| Figure | How |
+|---|---|
+| Energy of an edge | the instance's supply charge over the window times VDD, less the standing current of the first state up to the input's 50% point and of the last state after it, each read at the ends of the same run, less C·VDD² of the load when the output rises |
+| Leakage | supply and input source power in every input state, one `when` each, and their mean as the cell's figure |
+| Pin capacitance | input charge over the swing, less the standing input current, the mean over every point and arc for each edge |
+
+A mismatch in a ratioed cell draws a standing current hundreds of times its leakage (42.5 nW against 23 pW in `acrl_xnor2_1` at tt), so an energy that took off leakage alone would be ruled by the time the run spends in each state. With a slow input ramp the output switches well before the input's 50% point, and the split there leaves a rise or fall energy that may be negative. Their sum, which `signoff` compares, is not, and it does not depend on where the split falls when both edges take it at the same point.
+
+## Verilog models
+
+`tcl/char/verilog.tcl` writes each model from the tt Liberty: the function as a continuous assignment, and one `specify` path for each `when` arc or unate arc. Each path's delay is the table entry at the least slew and the middle load. At the middle slew many tt delays are negative, because the output switches before a slow ramp reaches 50%.
+
+## Checks
+
+| Test | What it shows |
+|---|---|
+| `tests/char.test` | the characteriser's own code: arcs and whens, reading results, limits of every measure, picking the slowest state in either order, plain arcs, indices, Liberty written and read back, models, the worker pool |
+| `tests/char_checks.test` | every `when` arc of `acrl_eq4_1` at tt and ss against a second simulation in all eight side states; the candidates of `A0` with `B0` high against all eight at an ss point; the rise plus fall energy of pin `A` of `acrl_xnor2_1` against a hand integral at tt and ss; its leakage with both inputs low against a hand sum of off-currents at tt |
+| `tests/char_models.test` | each Verilog model against its function file in every input state |
+| `signoff run signoff/acrl.toml` | `logic`, `liberty` and `arcs` of every cell, with fresh ngspice runs |
+
+`signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`, whose output pin `NE` its decks probe as `v(ne)`, which ngspice reads as an operator. `signoff/pending` holds both rows, and the first two tests above stand in.
+
+## Kit reference
+
+`make kit-lib` characterises the kit cells of the datasheets' kit equivalents, `sg13g2_xnor2_1`, `sg13g2_nand4_1`, `sg13g2_nor4_1` and `sg13g2_and2_1`, on their `signoff extract` netlists at the same corners. Their function files are in `benches/kit`, and their tables take the indices of `acrl_ss.lib`, so both libraries are read at the same points. It writes `build/lib/kit_tt.lib` and `kit_ss.lib`, which stay in `build/`, and `make docs` puts them in *Liberty tables* beside the library's cells.
+
+## Time
+
+The run of `make lib` on 2026-12-23, on two workers, took these times.
+
+| Part | Time |
+|---|---|
+| Timed runs, both corners | 15 s |
+| tt | 573 s |
+| ss | 350 s |
+| Three cells in all | 938 s |
+| Ten cells, projected | 3125 s |
+
+The plan gives the leaf Liberty of two corners 12 minutes of CI. The three central cells already take 15.6 minutes, and ten cells would take about 52, so `signoff/pending` lists the stage as `plan:char_stage_time`. Most of the time goes to the table decks of `acrl_eq4_1`, sixteen arcs with up to two side states and five loads each, and at tt to the slowest ramps, which hold the run for 9 us while the cell's edges take nanoseconds.
+
+## Known limits
+
+- `signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`. The tests above stand in for them, and its pin capacitance, leakage and energy are not simulated a second time.
+- The hand sum of off-currents gives the leakage with both inputs low at tt within 3%, but only half of it at ss, where gate tunnelling of the on devices, which no off-current holds, is the rest. `tests/char_checks.test` prints the case, and `signoff/pending` lists it as `review:leakage_hand_ss`.
+- The Verilog models carry the tt delays only.
+- The netlists carry wiring capacitance and no wire resistance.
