@@ -310,6 +310,14 @@ test liberty-round-trip "a written library reads back with its tables and whens"
         [liberty::values [lindex [liberty::children $timing cell_rise] 0]]
 } -result {small 3 0.0015 !B {{1 2} {3 4}}}
 
+test liberty-indices "a library's indices read back in its own units" -body {
+    liberty::indices [liberty::read [makeFile [liberty::write [small_library]] small.lib]]
+} -result {{10 100} {0.001 0.002}}
+
+test liberty-indices-missing "a library with no delay template fails" -body {
+    refusal {liberty::indices [liberty::read [file join $cases letters_in_table.lib]]}
+} -result {liberty: the library has no delay_5x5 template}
+
 test liberty-unclosed "a library with an unclosed group fails" -body {
     refusal {liberty::read [file join $cases unclosed.lib]}
 } -match glob -result {liberty: * ends inside group cell}

@@ -37,19 +37,8 @@ proc library {corner} {
 
 # Table indices of a library, in s and F
 proc indices {corner} {
-    set library [library $corner]
-    foreach template [liberty::children $library lu_table_template] {
-        if {[dict get $template name] eq "delay_5x5"} {
-            set slews [lmap value [split [lindex [liberty::attribute $template index_1] 0] ,] {
-                expr {[string trim $value] * 1e-9}
-            }]
-            set loads [lmap value [split [lindex [liberty::attribute $template index_2] 0] ,] {
-                expr {[string trim $value] * 1e-12}
-            }]
-            return [list $slews $loads]
-        }
-    }
-    error "acrl_$corner.lib has no delay_5x5 template"
+    lassign [liberty::indices [library $corner]] slews loads
+    return [list [lmap value $slews {expr {$value * 1e-9}}] [lmap value $loads {expr {$value * 1e-12}}]]
 }
 
 # A cell group of a library
@@ -178,17 +167,22 @@ proc grid_point {n} {
     return [list [expr {$n % 5}] [expr {(2 * $n + 1) % 5}]]
 }
 
-# Window settling time of a corner, from the slowest table delay
-proc settle_time {corner} {
+# Greatest delay of an arc in either sense of its output (s)
+proc slowest_delay {corner cellName output pin when} {
     set worst 0.0
     foreach table {cell_rise cell_fall} {
-        foreach row [arc_table $corner acrl_eq4_1 NE A0 B0 $table] {
+        foreach row [arc_table $corner $cellName $output $pin $when $table] {
             foreach value $row {
                 set worst [expr {max($worst, abs($value) * 1e-9)}]
             }
         }
     }
-    return [expr {$worst / 50}]
+    return $worst
+}
+
+# Window settling time of a corner, from the slowest table delay
+proc settle_time {corner} {
+    return [expr {[slowest_delay $corner acrl_eq4_1 NE A0 B0] / 50}]
 }
 
 # Run every slice deck of both corners through the pool, once
@@ -363,15 +357,7 @@ foreach cornerName {tt ss} {
         set slew [lindex $slews 1]
         set load [lindex $loads 2]
         set ramp [expr {$slew / 0.6}]
-        set worst 0.0
-        foreach table {cell_rise cell_fall} {
-            foreach row [arc_table $cornerName acrl_xnor2_1 Y A B $table] {
-                foreach value $row {
-                    set worst [expr {max($worst, abs($value) * 1e-9)}]
-                }
-            }
-        }
-        set stop [expr {2 * $ramp + 4 * $worst}]
+        set stop [expr {2 * $ramp + 4 * [slowest_delay $cornerName acrl_xnor2_1 Y A B]}]
         set lines [header "energy hand check" $corner [file join $build extracted acrl_xnor2_1.spice]]
         lappend lines "VDD VDD 0 $vdd" "VB B 0 $vdd" "VA A 0 pwl(0 0 1 0)" \
             "X1 A B Y VDD 0 acrl_xnor2_1" "C1 Y 0 $load" .control "set num_threads=1" \

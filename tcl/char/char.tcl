@@ -304,8 +304,8 @@ proc char::tables {build corner cells slews loads settle chosen workers} {
             if {[dict get $arc simulated]} {
                 # Candidate side states of each output edge
                 foreach edge {rise fall} {
-                    set inEdge [expr {[dict get $arc sense] eq "positive_unate" ? $edge
-                        : ($edge eq "rise" ? "fall" : "rise")}]
+                    # The sense maps an edge either way
+                    set inEdge [arcs::output_edge [dict get $arc sense] $edge]
                     set states 0
                     set path [list [dict get $cell name] [arcs::name $arc] $edge]
                     if {[dict exists $chosen {*}$path]} {
@@ -480,17 +480,9 @@ proc char::leakage {build corner cells workers} {
 
 # Table indices of a Liberty file, in s and F
 proc char::library_indices {path} {
-    set library [liberty::read $path]
-    foreach template [liberty::children $library lu_table_template] {
-        if {[dict get $template name] eq "delay_5x5"} {
-            return [lmap {attribute scale} {index_1 1e-9 index_2 1e-12} {
-                lmap value [split [lindex [liberty::attribute $template $attribute] 0] ,] {
-                    format %.3g [expr {[string trim $value] * $scale}]
-                }
-            }]
-        }
-    }
-    error "char: $path has no delay_5x5 template"
+    lassign [liberty::indices [liberty::read $path]] slews loads
+    return [list [lmap value $slews {format %.3g [expr {$value * 1e-9}]}] \
+        [lmap value $loads {format %.3g [expr {$value * 1e-12}]}]]
 }
 
 # Write a file

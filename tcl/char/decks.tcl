@@ -60,6 +60,14 @@ proc decks::instance {name cell ports nodes} {
     return [join $line]
 }
 
+# Tie each side input to its supply or to ground
+proc decks::tie {nodes side supply} {
+    dict for {input value} $side {
+        dict set nodes $input [expr {$value ? $supply : "0"}]
+    }
+    return $nodes
+}
+
 # Measures of one instance on one edge
 # Times of the output's 50%, 20% and 80% crossings, the output at both
 # ends, the supply charge and the input charge, each with the currents at
@@ -134,10 +142,7 @@ proc decks::timed {corner cells} {
         set pin [dict get $arc pin]
         set output [dict get $arc output]
         set side [lindex [dict get $arc states] 0]
-        set nodes [dict create VDD VDD VSS 0 $output ${name}_out]
-        dict for {input value} $side {
-            dict set nodes $input [expr {$value ? "VDD" : "0"}]
-        }
+        set nodes [tie [dict create VDD VDD VSS 0 $output ${name}_out] $side VDD]
         dict set nodes $pin ${name}_in
         lappend lines "V${name}_in ${name}_in 0 pwl(0 0 1 0)" \
             [instance $name $name [dict get $cell ports] $nodes] \
@@ -177,10 +182,7 @@ proc decks::search {corner cell arc slew load settle} {
     lappend lines "VDD VDD 0 $vdd" "VIN in 0 pwl(0 0 1 0)"
     set index 0
     foreach side [dict get $arc states] {
-        set nodes [dict create VDD VDD VSS 0 $output out$index $pin in]
-        dict for {input value} $side {
-            dict set nodes $input [expr {$value ? "VDD" : "0"}]
-        }
+        set nodes [tie [dict create VDD VDD VSS 0 $output out$index $pin in] $side VDD]
         lappend lines [instance state$index $name [dict get $cell ports] $nodes] \
             "C$index out$index 0 [number $load]"
         incr index
@@ -220,10 +222,7 @@ proc decks::table {corner cell arc edge chosen slews loads settle} {
         set loadIndex 0
         foreach load $loads {
             set id g${group}l$loadIndex
-            set nodes [dict create VDD vdd_$id VSS 0 $output out_$id $pin in_$id]
-            dict for {input value} $side {
-                dict set nodes $input [expr {$value ? "vdd_$id" : "0"}]
-            }
+            set nodes [tie [dict create VDD vdd_$id VSS 0 $output out_$id $pin in_$id] $side vdd_$id]
             lappend lines "VDD_$id vdd_$id 0 $vdd" "VPIN_$id in in_$id 0" \
                 [instance $id $name [dict get $cell ports] $nodes] \
                 "C_$id out_$id 0 [number $load]"

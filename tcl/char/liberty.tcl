@@ -283,6 +283,25 @@ proc liberty::attribute {group name {default ""}} {
     return $value
 }
 
+# Index values of a library's delay template, in its own units
+# Returns the slew and the load index as two lists of numbers.
+proc liberty::indices {library} {
+    foreach template [children $library lu_table_template] {
+        if {[dict get $template name] eq "delay_5x5"} {
+            return [lmap name {index_1 index_2} {
+                lmap value [split [lindex [attribute $template $name] 0] ,] {
+                    set value [string trim $value]
+                    if {![string is double -strict $value]} {
+                        error "liberty: '$value' in $name of delay_5x5 is not a number"
+                    }
+                    set value
+                }
+            }]
+        }
+    }
+    error "liberty: the library has no delay_5x5 template"
+}
+
 # Values of a table group as rows of numbers
 proc liberty::values {group} {
     set rows [attribute $group values]

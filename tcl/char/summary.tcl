@@ -16,17 +16,6 @@ namespace eval summary {
     variable loadIndex 2
 }
 
-# Index values of a library's delay template
-proc summary::indices {library} {
-    foreach template [liberty::children $library lu_table_template] {
-        if {[dict get $template name] eq "delay_5x5"} {
-            return [list [split [string map {" " ""} [lindex [liberty::attribute $template index_1] 0]] ,] \
-                [split [string map {" " ""} [lindex [liberty::attribute $template index_2] 0]] ,]]
-        }
-    }
-    error "summary: the library has no delay_5x5 template"
-}
-
 # One table's entry at the summary point
 proc summary::entry {group table} {
     variable slewIndex
@@ -87,7 +76,7 @@ proc summary::document {paths} {
         worst, which in a ratioed cell is a mismatch with its standing current."]
     foreach path $paths {
         set library [liberty::read $path]
-        lassign [indices $library] slews loads
+        lassign [liberty::indices $library] slews loads
         set slew [lindex $slews $slewIndex]
         set load [lindex $loads $loadIndex]
         set voltage [liberty::attribute $library nom_voltage]
