@@ -13,6 +13,9 @@
 # make path-cells  runs the path study on the cells, schematic and extracted, at every corner
 # make lib      characterises the cells into build/lib and build/verilog (in make)
 # make kit-lib  characterises the kit equivalents at the library's indices, for the datasheets
+# make block    places and routes the tag match block in build/block/acrl_block (in make)
+# make pin-access  checks that the router reaches every pin of every cell (in make test)
+# make routing-cost  routes the block in kit cells too and compares the two (in make test)
 
 CELLS := acrl_xnor2_1 acrl_eq4_1 acrl_nor8_1
 CONFIGS := acrl skew
@@ -38,11 +41,11 @@ LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 
                 $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
 
 .PHONY: all layout lib kit-lib views docs test unit pending clean path study kit-netlist \
-        extract levels-compare path-extracted path-cells
+        extract levels-compare path-extracted path-cells block kit-block pin-access routing-cost
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: layout lib
+all: layout lib block
 
 layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/benches/levels.sp
 
@@ -110,6 +113,46 @@ kit-lib: $(KIT_LIBS)
 $(KIT_LIBS) &: $(CHAR_SOURCES) $(KIT_EQUIVALENTS:%=benches/kit/%.func) \
 		$(KIT_EQUIVALENTS:%=build/extracted/%.spice) build/lib/acrl_ss.lib
 	tclsh tcl/char/char.tcl -workers 2 -kit $(KIT_EQUIVALENTS)
+
+# Pin access of every cell, from the router's own search
+pin-access: build/pin_access/report.md
+
+build/pin_access/report.md: tcl/layout/pin_access.tcl $(CELLS:%=build/lef/%.lef)
+	@echo "pin access: $(CELLS)"
+	CELLS="$(CELLS)" LEFS="$(CELLS:%=build/lef/%.lef)" REPORT=$@ \
+		openroad -exit tcl/layout/pin_access.tcl > build/pin_access.log 2>&1 \
+		|| { grep "pin access" build/pin_access.log; tail -5 build/pin_access.log; exit 1; }
+	@tail -1 build/pin_access.log
+
+# Tag match block through the flow, and the same block in kit cells
+# Two threads, as on the CI machine. The flow's logs and results stay in
+# build/block/NAME, and it runs again from the start each time.
+BLOCK_SOURCES := block/acrl_block/acrl_block.v block/acrl_block/constraint.sdc block/keep_cells.tcl \
+                 block/common.mk
+
+block: build/block/acrl_block/6_final.gds
+kit-block: build/block/kit_block/6_final.gds
+
+build/block/acrl_block/6_final.gds: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) \
+	build/lib/acrl_tt.lib
+build/block/kit_block/6_final.gds: block/kit_block/kit_cells.v
+
+build/block/%/6_final.gds build/block/%/6_final.odb: block/%/config.mk $(BLOCK_SOURCES)
+	@rm -rf build/block/$* && mkdir -p build/block/$*
+	@echo "block: $* through the flow, log in build/block/$*/flow.log"
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/$*/config.mk PROJECT_ROOT=$(CURDIR) NUM_CORES=2 \
+		RESULTS_DIR=$(CURDIR)/build/block/$* LOG_DIR=$(CURDIR)/build/block/$*/logs \
+		REPORTS_DIR=$(CURDIR)/build/block/$*/reports OBJECTS_DIR=$(CURDIR)/build/block/$*/objects \
+		> build/block/$*/flow.log 2>&1 || { tail -30 build/block/$*/flow.log; exit 1; }; \
+	echo "== stage block flow $*: $$(( $$(date +%s) - start )) s"
+
+# Routing cost of the two blocks
+routing-cost: build/block/acrl_block/6_final.gds build/block/kit_block/6_final.gds
+	tclsh tcl/block/routing_cost.tcl build/block/routing_cost.md build/block/acrl_block \
+		build/block/kit_block
+	@cat build/block/routing_cost.md
 
 # Read the row template from the kit
 build/kit_row.tcl: tcl/layout/kit_row.py
@@ -185,6 +228,7 @@ docs: $(LIBS) $(KIT_LIBS)
 	tclsh benches/sizing/sizing.tcl
 	tclsh benches/levels_table.tcl doc/levels_table.md $(CONFIGS)
 	tclsh tcl/char/summary.tcl doc/liberty_tables.md $(LIBS) $(KIT_LIBS)
+	cp build/block/routing_cost.md doc/routing_cost.md
 
 # Own tests, then the sign-off of each configuration
 test: all

@@ -23,6 +23,12 @@ stage() {
 # Own tests
 stage "own tests" tclsh tests/all.tcl || status=1
 
+# Router's pin access of every cell
+stage "pin access" make --no-print-directory pin-access || status=1
+
+# Routing cost of the block against the same block in kit cells
+stage "routing cost" make --no-print-directory routing-cost || status=1
+
 # Path study at the accepted point, against the kit comparator
 stage "path study at tt and ss" make --no-print-directory -j"$(nproc)" path || status=1
 

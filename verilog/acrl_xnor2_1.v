@@ -8,8 +8,8 @@ module acrl_xnor2_1 (A, B, Y);
   assign Y = ~(A ^ B);
   specify
     if (B) (A => Y) = (6.4787, 31.506);
-    if (~B) (A => Y) = (30.7728, 33.338);
+    if (~B) (A => Y) = (30.7728, 33.3377);
     if (A) (B => Y) = (6.5806, 30.807);
-    if (~A) (B => Y) = (29.8338, 32.2039);
+    if (~A) (B => Y) = (29.8337, 32.2039);
   endspecify
 endmodule

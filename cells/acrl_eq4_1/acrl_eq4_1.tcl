@@ -94,6 +94,18 @@ row::rails
 # The B contact of the inverter steps left, clear of the high turn beside
 # it. The A contact of the inverter steps 0.4 um left, which leaves room
 # for the x jog between it and the next B contact.
+#
+# The router reaches a pin through a Via1 whose Metal1 pad is 0.21 um
+# tall, which a 0.16 um wire between two others 0.345 um apart cannot
+# hold. So each A pin widens to a landing over its column, 0.18 um above Z,
+# and the lower edge of B rises 0.035 um over it. The raised part of B runs
+# on past the A landing and is B's own landing, whose via clears the A via
+# on Metal2. Its upper edge rises 0.17 um before its lower one, as Magic
+# reads a step of both edges at one x as a Metal1 width error.
+set a_landing_bottom [expr {$track_middle - 0.09}]
+set a_landing_top [expr {$track_middle + 0.12}]
+set b_raised_bottom [expr {$track_high - 0.045}]
+set b_raised_top [expr {$track_high + 0.165}]
 for {set bit 0} {$bit < 4} {incr bit} {
     # Turn the end columns to the inverter drains
     row::turn XDAN$bit $drain_b($bit) $turn_low $drain_low
@@ -107,11 +119,22 @@ for {set bit 0} {$bit < 4} {incr bit} {
     row::pin A$bit [expr {$a_column($bit) - 0.13}] [expr {$track_middle - 0.08}] \
         [expr {$a_gate($bit) + 0.13}] [expr {$track_middle + 0.08}]
 
-    # Input B on the high track
+    # Input B on the high track, raised over the A landing
     set b_gate($bit) [row::gate XNB$bit $track_high -0.08]
     set b_column($bit) [row::gate XDB$bit $track_high]
+    set raise_left [expr {$a_column($bit) - 0.245}]
+    set raise_right [expr {$a_column($bit) + 0.55}]
     row::pin B$bit [expr {$b_gate($bit) - 0.13}] [expr {$track_high - 0.08}] \
+        $raise_left [expr {$track_high + 0.08}]
+    row::rect metal1 [expr {$raise_left - 0.17}] [expr {$track_high + 0.08}] \
+        $raise_right $b_raised_top
+    row::rect metal1 $raise_left $b_raised_bottom $raise_right $b_raised_top
+    row::rect metal1 $raise_right [expr {$track_high - 0.08}] \
         [expr {$b_column($bit) + 0.13}] [expr {$track_high + 0.08}]
+
+    # Land A over the A column
+    row::rect metal1 [expr {$a_column($bit) - 0.13}] $a_landing_bottom \
+        [expr {$a_column($bit) + 0.16}] $a_landing_top
 
     # Drop Z to the low track
     row::reach Z $middle($bit) $track_low

@@ -14,7 +14,8 @@
 # the low and middle tracks from the far end. Y runs on the low track and x
 # on the high track. Each pull-up drain climbs to its PMOS on a Metal1
 # riser, which cuts the x track, so x passes under the riser in poly
-# through the pull-up gate.
+# through the pull-up gate. Each pin has a landing for the router's via,
+# and x rises or hops on Metal2 over it.
 
 schematic::read cells/acrl_nor8_1/acrl_nor8_1.spice acrl_nor8_1
 row::start acrl_nor8_1 38
@@ -33,6 +34,18 @@ set inverter_pmos_bottom 3.0
 set track_low 1.695
 set track_middle 2.045
 set track_high 2.39
+
+# Pin landings
+# The router reaches a pin through a Via1 whose Metal1 pad is 0.21 um
+# tall, which a 0.16 um pin between Y and x 0.345 um away each side cannot
+# hold. So each pin widens upward to a landing 0.18 um under x. Over an
+# even input's landing x rises 0.035 um. Over an odd input's landing x
+# hops on Metal2, as the high jumper contacts beside it leave no room for a
+# raised x.
+set landing_bottom [expr {$track_middle - 0.09}]
+set landing_top [expr {$track_middle + 0.12}]
+set x_raised [expr {$track_high + 0.035}]
+set hop_height 2.48
 
 # Poly levels
 # The bars sit 0.07 um under the pull-down diffusion. The near turn runs
@@ -119,6 +132,14 @@ for {set input 0} {$input < 8} {incr input} {
     }
     row::pin A$input $pin_left [expr {$track_middle - 0.08}] \
         $pin_right [expr {$track_middle + 0.08}]
+
+    # Land an even input right of the x riser, an odd one at its left end
+    if {$side > 0} {
+        set landing_left [expr {$c1 + 0.1}]
+    } else {
+        set landing_left $pin_left
+    }
+    row::rect metal1 $landing_left $landing_bottom [expr {$landing_left + 0.29}] $landing_top
 }
 
 # Output Y on the low track
@@ -142,15 +163,29 @@ set x_from $x_load_drain
 for {set group 0} {$group < 4} {incr group} {
     lassign $group_contacts($group) c0 c1 c2 c3 c4
     set finger [expr {$group + 1}]
-    row::reach x $c1 $track_high
     set bridge_left [expr {$c2 + 0.14}]
     row::contact $bridge_left $track_high 0
-    row::path metal1 0.16 [list $x_from $track_high] [list $bridge_left $track_high]
+
+    # Rise over the even landing from just left of the x riser
+    set raise_left [expr {$c1 - 0.095}]
+    row::reach x $c1 $x_raised
+    row::path metal1 0.16 [list $x_from $track_high] [list $raise_left $track_high]
+    row::path metal1 0.16 [list $raise_left $x_raised] [list $bridge_left $x_raised]
     set gate [row::column XU$finger $track_high]
     if {$group < 3} {
         set bridge_right [expr {$c4 - 0.12}]
         row::contact $bridge_right $track_high 0
-        set x_from $bridge_right
+
+        # Hop over the odd landing, clear of the Y riser and the jumper plate
+        set hop_left [expr {$c4 - 0.1}]
+        set hop_right [expr {$c4 + 0.94}]
+        row::landing $hop_left $hop_height
+        row::landing $hop_right $hop_height
+        # Grow the left pad upward to the Metal1 minimum area
+        row::rect metal1 [expr {$hop_left - 0.15}] $hop_height \
+            [expr {$hop_left + 0.15}] [expr {$hop_height + 0.17}]
+        row::path metal2 0.22 [list $hop_left $hop_height] [list $hop_right $hop_height]
+        set x_from $hop_right
     } else {
         set bridge_right $gate
     }

@@ -6,19 +6,21 @@ Every view is generated. A hand-written SPICE schematic holds each cell's sizes,
 
 ## Set-up
 
-You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module in `$PYTHON_EXE`), the kit under `$PDK_ROOT/ihp-sg13g2`, Tcl with tcllib, and `signoff`, the project's sign-off command. The project needs `signoff` and writes none of its checks. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module in `$PYTHON_EXE`, OpenROAD and the OpenROAD flow in `$FLOW_HOME`), the kit under `$PDK_ROOT/ihp-sg13g2`, Tcl with tcllib, and `signoff`, the project's sign-off command. The project needs `signoff` and writes none of its checks. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view into `build/`: layout, LEF, the netlists with parasitics, and the Liberty and Verilog that the characteriser writes |
+| `make` | builds every view into `build/`: layout, LEF, the netlists with parasitics, the Liberty and Verilog that the characteriser writes, and the routed tag match block |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints its time for each corner. *Characterisation* (`doc/characterisation.md`) tells you how it works.
+`make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints its time for each corner. *Characterisation* (`doc/characterisation.md`) tells you how it works. It then routes the tag match block with `make block` and prints the flow's time as a stage. *Tag match block* (`doc/block.md`) describes the block.
 
 `make test` also runs these benches, and fails on any of them.
 
 | Stage | What it checks |
 |---|---|
+| Pin access | the router's pin access reaches every pin of every cell, in each of eight rows and every orientation |
+| Routing cost | the tag match block in kit cells, routed too, and the table of both blocks |
 | Path study at tt and ss | the study's accepted point against the kit comparator, on schematics, ratio at most 1.0 |
 | Extraction | `signoff extract` of every cell, of `sg13g2_xnor2_1` and of the kit comparator's kit cells |
 | Levels of the wide cells in every state | the levels bench's reduced states of `acrl_eq4_1` and `acrl_nor8_1` find the same worst levels as all 256 states, at sf cold and fs hot |
@@ -33,7 +35,7 @@ These targets are for the team, outside CI.
 |---|---|
 | `make kit-lib` | characterises the kit cells of the datasheets' kit equivalents at the library's indices, into `build/lib/kit_tt.lib` and `kit_ss.lib` |
 | `make views` | copies the built LEF, Liberty, Verilog and levels deck into `lef/`, `lib/`, `verilog/` and `benches/levels.sp`, which are committed |
-| `make docs` | writes the generated sizing, levels and Liberty tables in `doc/`, after a `make test` |
+| `make docs` | writes the generated sizing, levels, Liberty and routing cost tables in `doc/`, after a `make test` |
 | `make study` | runs every candidate of the path study, gated and ungated, and writes `doc/path_study_tables.md` (3.4 CPU hours in the run of 2026-12-22, one ngspice thread a run; use `make -jN study`) |
 | `make kit-netlist` | maps the kit comparator again with Yosys and ABC into `benches/path/kit_eq32.spice` |
 | `make path-cells` | runs the comparator of the library's cells against the kit comparator at tt, ss and tt 0.30 V, schematic and extracted |
@@ -46,7 +48,7 @@ These targets are for the team, outside CI.
 | `acrl_eq4_1` | `NE = (A0^B0) \| (A1^B1) \| (A2^B2) \| (A3^B3)` | 40 sites, 19.20 × 3.78 um | 4-bit equality slice with a static output inverter |
 | `acrl_nor8_1` | `Y = !(A0 \| ... \| A7)` | 38 sites, 18.24 × 3.78 um | wide reduction |
 
-All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. All three have Liberty at tt and ss and a Verilog model, from `make lib`. `signoff` passes `logic`, `liberty` and `arcs` for `acrl_xnor2_1` and `acrl_nor8_1`. It cannot run `logic` and `arcs` on `acrl_eq4_1`, whose decks probe its pin `NE` as `v(ne)`, which ngspice reads as an operator, so second simulations in `tests/` stand in and `signoff/pending` lists both. No cell is signed off while that list holds rows.
+All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. All three route in the tag match block beside kit flip-flops, whose GDS passes the kit's DRC and LVS in `signoff`'s `routed` check. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. All three have Liberty at tt and ss and a Verilog model, from `make lib`. `signoff` passes `logic`, `liberty` and `arcs` for `acrl_xnor2_1` and `acrl_nor8_1`. It cannot run `logic` and `arcs` on `acrl_eq4_1`, whose decks probe its pin `NE` as `v(ne)`, which ngspice reads as an operator, so second simulations in `tests/` stand in and `signoff/pending` lists both. No cell is signed off while that list holds rows.
 
 Everything else of the specification is listed in `signoff/pending`. Each cell has its datasheet in `doc/`, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 
@@ -55,8 +57,10 @@ Everything else of the specification is listed in `signoff/pending`. Each cell h
 | Path | Contents |
 |---|---|
 | `cells/NAME/` | schematic (`.spice`), layout recipe (`.tcl`), function and pins (`.func`) |
-| `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer |
+| `tcl/layout/` | row template and its reader of the kit's cells, schematic reader, build script, LEF clean-up, boundary writer, pin access check |
 | `tcl/char/` | characteriser: arcs, decks, worker pool, measures, Liberty and Verilog writers, summary tables |
+| `block/` | the tag match block (`acrl_block`), its kit twin (`kit_block`) and the flow configurations |
+| `tcl/block/` | the routing cost table |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, and Verilog models |
 | `benches/` | the `levels` bench with its writer, post-processor and full-state comparison, the path study (`benches/path`), the XNOR2 delay bench, the sizing study, probes |
 | `signoff/` | configurations `acrl.toml` (tt, ss) and `skew.toml` (tt, sf, fs, ff), locked limits, the pending list |

@@ -52,10 +52,10 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 |---|---|
 | Size | 40 sites, 19.20 × 3.78 um, 72.58 um² |
 | Kit equivalent, four `sg13g2_xnor2_1` and one `sg13g2_nand4_1` | 68.95 um² |
-| Wiring capacitance after extraction | 27.08 fF in all, 7.12 fF on `Z`, 6.83 fF on `x` |
+| Wiring capacitance after extraction | 27.26 fF in all, 7.13 fF on `Z`, 6.93 fF on `x` |
 | Layers | devices, Metal1, and five short Metal2 pieces on `x`, the longest 1.69 um |
 
-The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's typical Liberty. Each bit is the pull-down of `acrl_xnor2_1` under its pre-drive, with the B inverter on its left and the A inverter on its right, and the output inverter closes the row on the left. `Z` runs the whole row on the low track of the channel. `x` runs on Metal1 between the bits and crosses each bit on one short Metal2 piece, so the router keeps most vertical Metal2 tracks over the cell. Sign-off passed DRC, abutment in every pair and flip, LVS (52 devices, 11 ports), extraction, LEF, originality and both level rows.
+The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's typical Liberty. Each bit is the pull-down of `acrl_xnor2_1` under its pre-drive, with the B inverter on its left and the A inverter on its right, and the output inverter closes the row on the left. `Z` runs the whole row on the low track of the channel. `x` runs on Metal1 between the bits and crosses each bit on one short Metal2 piece, so the router keeps most vertical Metal2 tracks over the cell. Each `A` pin widens over its column to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad, and the `B` wire above it rises 0.035 um and runs on as `B`'s own landing, so the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (52 devices, 11 ports), extraction, LEF, originality and both level rows.
 
 ## Known limits
 
@@ -63,4 +63,4 @@ The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's 
 - A mismatch draws a standing ratioed current, which a static kit cell does not.
 - `x` runs beside `Z`, `A` and `B` between bits, and about 4 fF of its capacitance is coupling to them.
 - The low level at ff hot is the cell's tightest row. A wider load or pull-up would raise it quickly.
-- The cell has not been routed in a block yet.
+- Four instances route in the tag match block beside kit cells (*Tag match block*).

@@ -53,14 +53,14 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 |---|---|
 | Size | 38 sites, 18.24 × 3.78 um, 68.95 um² |
 | Kit equivalent, two `sg13g2_nor4_1` and one `sg13g2_and2_1` | 30.84 um² |
-| Wiring capacitance after extraction | 23.13 fF in all, 6.58 fF on `Y`, 6.35 fF on `x` |
-| Layers | devices and Metal1, no Metal2 |
+| Wiring capacitance after extraction | 23.17 fF in all, 6.73 fF on `Y`, 6.20 fF on `x` |
+| Layers | devices, Metal1, and three Metal2 hops on `x`, each 1.26 um |
 
-The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load stands alone at the left end, as it is wider than the inverter NMOS. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Sign-off passed DRC, abutment in every pair and flip, LVS (45 devices, 11 ports), extraction, LEF, originality and both level rows.
+The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load stands alone at the left end, as it is wider than the inverter NMOS. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Each input pin widens upward to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad. Over an even input's landing `x` rises 0.035 um, and over an odd input's it hops on Metal2, as the inverter's jumper contact beside it leaves no room to rise. So the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (45 devices, 11 ports), extraction, LEF, originality and both level rows.
 
 ## Known limits
 
 - The cell is 2.2 times the area of its kit equivalent, mostly for the eight local inverters and the wide pull-downs.
 - A high input draws a standing ratioed current, which a static kit cell does not.
 - `x` passes three poly bridges in series, and the extraction takes no wire resistance.
-- The cell has not been routed in a block yet.
+- Two instances route in the tag match block beside kit cells (*Tag match block*).

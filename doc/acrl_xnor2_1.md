@@ -71,4 +71,4 @@ The recipe lays three chains of shared diffusion in each row through `row::chain
 
 - The standing current of a mismatch sets its power whenever its inputs differ for long.
 - A mismatch draws a standing ratioed current, which a static kit cell does not. *Path study tables* give the comparator's current in each state.
-- The cell has not been routed in a block yet.
+- Sixteen instances route in the tag match block beside kit cells (*Tag match block*).
