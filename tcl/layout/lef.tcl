@@ -11,6 +11,19 @@
 set routing {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
 set cuts {Via1 Via2 Via3 Via4 TopVia1 TopVia2}
 
+# Whether every grid cell of a block is set in the caller's array
+proc full {array_name i1 i2 j1 j2} {
+    upvar 1 $array_name cells
+    for {set i $i1} {$i < $i2} {incr i} {
+        for {set j $j1} {$j < $j2} {incr j} {
+            if {![info exists cells($i,$j)]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
 # Cover a layer's strips with maximal rectangles
 #
 # Magic writes each shape as horizontal strips, some only a few nm tall.
@@ -32,19 +45,6 @@ proc maximal {strips} {
                 set filled($i,$j) 1
             }
         }
-    }
-
-    # Test a block of grid cells
-    proc full {filled_name i1 i2 j1 j2} {
-        upvar 1 $filled_name filled
-        for {set i $i1} {$i < $i2} {incr i} {
-            for {set j $j1} {$j < $j2} {incr j} {
-                if {![info exists filled($i,$j)]} {
-                    return 0
-                }
-            }
-        }
-        return 1
     }
 
     # Grow each strip, both ways round
@@ -89,15 +89,14 @@ proc maximal {strips} {
         }
     }
 
-    # Drop a rectangle that the others cover, smallest first
-    set bysize [lsort -command {apply {{p q} {
-        upvar 1 xs xs ys ys
-        set sp [expr {min([lindex $xs [lindex $p 2]] - [lindex $xs [lindex $p 0]], \
-                           [lindex $ys [lindex $p 3]] - [lindex $ys [lindex $p 1]])}]
-        set sq [expr {min([lindex $xs [lindex $q 2]] - [lindex $xs [lindex $q 0]], \
-                           [lindex $ys [lindex $q 3]] - [lindex $ys [lindex $q 1]])}]
-        expr {$sp < $sq ? -1 : ($sp > $sq ? 1 : [string compare $p $q])}
-    }}} $kept]
+    # Drop a rectangle that the others cover, narrowest first
+    set sized {}
+    foreach c $kept {
+        lassign $c a1 b1 a2 b2
+        set narrow [expr {min([lindex $xs $a2] - [lindex $xs $a1], [lindex $ys $b2] - [lindex $ys $b1])}]
+        lappend sized [list $narrow $c]
+    }
+    set bysize [lmap entry [lsort -integer -index 0 [lsort -index 1 $sized]] {lindex $entry 1}]
     foreach c $bysize {
         array unset count
         array set count {}

@@ -48,7 +48,7 @@ These targets are for the team, outside CI.
 | `acrl_eq4_1` | `NE = (A0^B0) \| (A1^B1) \| (A2^B2) \| (A3^B3)` | 40 sites, 19.20 × 3.78 um | 4-bit equality slice with a static output inverter |
 | `acrl_nor8_1` | `Y = !(A0 \| ... \| A7)` | 38 sites, 18.24 × 3.78 um | wide reduction |
 
-All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. All three route in the tag match block beside kit flip-flops, whose GDS passes the kit's DRC and LVS in `signoff`'s `routed` check. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.602 (tt) and 0.704 (ss) of the kit comparator's worst delay after extraction. All three have Liberty at tt and ss and a Verilog model, from `make lib`. `signoff` passes `logic`, `liberty` and `arcs` for `acrl_xnor2_1` and `acrl_nor8_1`. It cannot run `logic` and `arcs` on `acrl_eq4_1`, whose decks probe its pin `NE` as `v(ne)`, which ngspice reads as an operator, so second simulations in `tests/` stand in and `signoff/pending` lists both. No cell is signed off while that list holds rows.
+All three pass DRC, abutment, LVS, extraction, LEF, originality and both level rows, and their pins and wiring leave Metal3 free. All three route in the tag match block beside kit flip-flops, whose GDS passes the kit's DRC and LVS in `signoff`'s `routed` check. Eight `acrl_eq4_1` and one `acrl_nor8_1` make a 32-bit comparator that is 0.603 (tt) and 0.703 (ss) of the kit comparator's worst delay after extraction, in the CI run of 2026-12-23. All three have Liberty at tt and ss and a Verilog model, from `make lib`. `signoff` passes `logic`, `liberty` and `arcs` for `acrl_xnor2_1` and `acrl_nor8_1`. It cannot run `logic` and `arcs` on `acrl_eq4_1`, whose decks probe its pin `NE` as `v(ne)`, which ngspice reads as an operator, so second simulations in `tests/` stand in and `signoff/pending` lists both. No cell is signed off while that list holds rows.
 
 Everything else of the specification is listed in `signoff/pending`. Each cell has its datasheet in `doc/`, and `doc/path_study.md` gives the sizing of the comparator's cells against the kit comparator.
 

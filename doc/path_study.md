@@ -111,7 +111,7 @@ Both designs run twice. On schematics the cells' comparator meets the kit compar
 | ss, 0.36 V, -40 °C | 49.87 us | 23.68 us, `EQ` falling after A31 leaves all-1 | 0.475 | 46.99 us | 33.06 us, `EQ` rising after B16 returns to all-0 | 0.704 |
 | tt, 0.30 V | 2.056 us | 932 ns, `EQ` falling after A5 leaves all-1 | 0.453 | 1.895 us | 1.270 us, `EQ` rising after A16 returns to all-0 | 0.670 |
 
-Every kit worst edge is `EQ` rising after A2 returns to all-1. These figures come from the `make path-cells` run of 2026-12-23.
+Every kit worst edge is `EQ` rising after A2 returns to all-1. These figures come from the `make path-cells` run of 2026-12-23, before the wide cells gained their pin landings (*Tag match block*, section Pin access). With the landings, the CI run of 2026-12-23 at commit d342689 reads 0.603 (tt) and 0.703 (ss) after extraction.
 
 The cells' loads are wider than the study's, 0.40 in the slice and 0.50 in the reduction against 0.30. With the study's 0.30 in both cells, earlier runs of the same designs on 2026-12-23 read 0.495, 0.671 and 0.560 on schematics but 0.809, 1.101 and 0.889 after extraction, so the extracted comparator missed the ratio at ss. The wiring on `x`, about 6.5 fF in each cell, is several times the gate load that the schematic carries there, and the weak load discharged it too slowly when a mismatch cleared. An exploratory sweep then changed only the load's width in the extracted netlists, with scripts outside the repository that are not kept. It read 0.767 at ss with 0.40 in both cells, 0.663 with 0.45 and 0.701 with 0.40 in the slice and 0.50 in the reduction. A wider slice load lets the pull-up fight the pull-down harder at ff, 0.44 V, 85 °C. The slice's worst low level over the 20 level points was 3.86% of VDD with 0.30 (at fs, 0.44 V, 85 °C), and 5.42% with 0.40, 8.00% with 0.45 and 10.44% with 0.50, each at ff hot. The reduction's pull-downs are six times its pull-up, and its worst low level stayed under 5% with a load of 0.60. The slice therefore takes 0.40 and the reduction 0.50.
 
