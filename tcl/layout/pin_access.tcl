@@ -6,14 +6,15 @@
 #   REPORT  report to write
 #
 # The detailed router's pin access places each cell alone and must find a
-# Via1 to every signal pin with its pad clear of the cell's other Metal1. A
-# pin without an access point stops the router at global routing
-# (DRT-0073), so any miss fails. The cell stands in each of the eight rows
-# after which the 0.48 um Metal1 tracks repeat (3.78 um rows), at the row's
-# first site, and takes each of the four orientations twice, the two of its
-# row in turn. The other orientation of each row and the seven offsets
-# after which the 0.42 um Metal2 tracks repeat across 0.48 um sites changed
-# no result in the run of 2026-12-23, and are left out for time.
+# Via1 to every signal pin whose Metal1 pad breaks no spacing rule with the
+# cell's other Metal1. A pin without an access point stops the router at
+# global routing (DRT-0073), so any miss fails. The cell stands in each of
+# the eight rows after which the 0.48 um Metal1 tracks repeat (3.78 um
+# rows), at the row's first site, and takes each of the four orientations
+# twice, the two of its row in turn. The other orientation of each row and
+# the seven offsets after which the 0.42 um Metal2 tracks repeat across
+# 0.48 um sites changed no result in the runs of 2026-12-23, before and
+# after the landings, and are left out for time.
 
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set cells $::env(CELLS)
