@@ -47,7 +47,8 @@ LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 
 
 all: layout lib block
 
-layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/benches/levels.sp
+layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/benches/levels.sp \
+        build/benches/mismatch.sp
 
 # Draw one cell in Magic, then clean its LEF and add the boundary
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(LAYOUT_SOURCES)
@@ -65,6 +66,9 @@ FUNCS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).func)
 
 build/benches/levels.sp: benches/levels_deck.tcl $(FUNCS) Makefile
 	tclsh benches/levels_deck.tcl reduced $@ $(FUNCS)
+
+build/benches/mismatch.sp: benches/levels_deck.tcl $(FUNCS) Makefile
+	tclsh benches/levels_deck.tcl mismatch $@ $(FUNCS)
 
 # Netlists with parasitics, from signoff
 # The kit cells are sg13g2_xnor2_1 and those of the kit comparator.
@@ -219,6 +223,7 @@ kit-netlist:
 views: layout lib
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/benches/levels.sp benches/levels.sp
+	cp build/benches/mismatch.sp benches/mismatch.sp
 	@mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/

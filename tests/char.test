@@ -45,7 +45,7 @@ test arcs-xnor2 "acrl_xnor2_1 has a when arc for each sense of each input and a 
 
 test arcs-eq4-slice-input "a slice input has eight side states under each when" -body {
     lrange [arc_list [cell acrl_eq4_1]] 0 2
-} -result {{A0-NE@nB0 positive_unate 8} {A0-NE@B0 negative_unate 8} {A0-NE non_unate 16}}
+} -result {{A0-NEQ@nB0 positive_unate 8} {A0-NEQ@B0 negative_unate 8} {A0-NEQ non_unate 16}}
 
 test arcs-eq4-when "the when of a slice input names its partner alone" -body {
     lmap arc [lrange [arcs::list_arcs [cell acrl_eq4_1]] 0 1] {dict get $arc when}

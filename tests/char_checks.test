@@ -182,7 +182,7 @@ proc slowest_delay {corner cellName output pin when} {
 
 # Window settling time of a corner, from the slowest table delay
 proc settle_time {corner} {
-    return [expr {[slowest_delay $corner acrl_eq4_1 NE A0 B0] / 50}]
+    return [expr {[slowest_delay $corner acrl_eq4_1 NEQ A0 B0] / 50}]
 }
 
 # Run every slice deck of both corners through the pool, once
@@ -248,12 +248,12 @@ test slice-arcs "every when arc of acrl_eq4_1 lies within the arc limits of a se
         lassign $key cornerName pin partner value slewIndex loadIndex states
         set when [expr {$value ? $partner : "!$partner"}]
         set count [llength $states]
-        # The pin's rising edge drives NE down when the partner is high
+        # The pin's rising edge drives NEQ down when the partner is high
         foreach {edge outEdge} [expr {$value ? {rise fall fall rise} : {rise rise fall fall}}] {
             lassign [slowest_of $results $edge $count] delay slew
-            set tableDelay [expr {[lindex [arc_table $cornerName acrl_eq4_1 NE $pin $when \
+            set tableDelay [expr {[lindex [arc_table $cornerName acrl_eq4_1 NEQ $pin $when \
                 cell_$outEdge] $slewIndex $loadIndex] * 1e-9}]
-            set tableSlew [expr {[lindex [arc_table $cornerName acrl_eq4_1 NE $pin $when \
+            set tableSlew [expr {[lindex [arc_table $cornerName acrl_eq4_1 NEQ $pin $when \
                 ${outEdge}_transition] $slewIndex $loadIndex] * 1e-9}]
             foreach {name table simulated} [list delay $tableDelay $delay slew $tableSlew $slew] {
                 incr checked
@@ -272,7 +272,7 @@ test side-state-slowest "the candidates chosen for A0 when B0 hold the slowest o
     set chosenStates [chosen ss]
     set function [levels_deck::read_function [file join $root cells acrl_eq4_1 acrl_eq4_1.func]]
     foreach arc [arcs::list_arcs $function] {
-        if {[arcs::name $arc] eq "A0-NE@B0"} {
+        if {[arcs::name $arc] eq "A0-NEQ@B0"} {
             set arcStates [dict get $arc states]
         }
     }
@@ -285,7 +285,7 @@ test side-state-slowest "the candidates chosen for A0 when B0 hold the slowest o
             lassign [slowest_of $results $edge [llength $states]] - - best delays
             # Positions of the candidates among this test's own states
             set positions {}
-            foreach pick [dict get $chosenStates acrl_eq4_1 A0-NE@B0 $outEdge] {
+            foreach pick [dict get $chosenStates acrl_eq4_1 A0-NEQ@B0 $outEdge] {
                 set chosenState [lindex $arcStates $pick]
                 set index -1
                 set position 0

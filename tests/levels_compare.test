@@ -56,7 +56,7 @@ test levels_compare-2.3 {a lower raised x in the full run differs} -body {
 test levels_compare-2.4 {a node only in the full run differs} -body {
     lassign [levels_compare::compare [case reduced] [case full_extra_node]] lines same
     list $same [lindex $lines 0]
-} -result {0 {NE 1: full 99.7500 (s1), reduced has no such node, differs}}
+} -result {0 {NEQ 1: full 99.7500 (s1), reduced has no such node, differs}}
 
 puts "levels_compare.test: worst of each node"
 

@@ -9,14 +9,14 @@ source [file join $root benches path path.tcl]
 
 puts "path_cells.test: comparator of the cells"
 
-test path_cells-1.1 {eight slices feed one reduction, whose Y is EQ} -body {
+test path_cells-1.1 {eight slices feed one reduction, whose Y is MATCH} -body {
     set text [path::cellsComparator "* netlists\n"]
     set slices [regexp -all -line {^XS[0-7] .* acrl_eq4_1$} $text]
     regexp -line {^XR .*$} $text reduction
     regexp -line {^XS3 .*$} $text slice
     list $slices $reduction $slice
-} -result {8 {XR NE0 NE1 NE2 NE3 NE4 NE5 NE6 NE7 EQ VDD VSS acrl_nor8_1}\
-    {XS3 A12 A13 A14 A15 B12 B13 B14 B15 NE3 VDD VSS acrl_eq4_1}}
+} -result {8 {XR NEQ0 NEQ1 NEQ2 NEQ3 NEQ4 NEQ5 NEQ6 NEQ7 MATCH VDD VSS acrl_nor8_1}\
+    {XS3 A12 A13 A14 A15 B12 B13 B14 B15 NEQ3 VDD VSS acrl_eq4_1}}
 
 test path_cells-1.2 {the schematic design reads both cells' schematics} -body {
     lassign [path::design cells/schematic] text top
@@ -48,13 +48,13 @@ test path_cells-3.1 {each kit cell's netlist is defined inside kit_eq32} -setup 
         close $channel
     }
 } -body {
-    set text [path::kitExtracted "* kit\n.subckt kit_eq32 A EQ VDD VSS\nX1 n A VDD VSS sg13g2_inv_1\nX2 EQ n A VDD VSS sg13g2_nor2b_1\n.ends\n"]
+    set text [path::kitExtracted "* kit\n.subckt kit_eq32 A MATCH VDD VSS\nX1 n A VDD VSS sg13g2_inv_1\nX2 MATCH n A VDD VSS sg13g2_nor2b_1\n.ends\n"]
     set lines [lmap line [split $text \n] {expr {$line eq "" ? [continue] : $line}}]
     list [path::kitCells $text] [lrange $lines 1 3] [lindex $lines end]
 } -cleanup {
     file delete -force $path::root
     set path::root $saved
-} -result {{sg13g2_inv_1 sg13g2_nor2b_1} {{.subckt kit_eq32 A EQ VDD VSS} {.subckt sg13g2_inv_1 A Y VDD VSS} .ends} .ends}
+} -result {{sg13g2_inv_1 sg13g2_nor2b_1} {{.subckt kit_eq32 A MATCH VDD VSS} {.subckt sg13g2_inv_1 A Y VDD VSS} .ends} .ends}
 
 test path_cells-3.2 {a missing extracted kit cell fails} -setup {
     lassign [path::design kit] text

@@ -1,6 +1,6 @@
 # Path study figures against second simulations
 
-# The path bench times EQ edges with ngspice measures, Gear integration and
+# The path bench times MATCH edges with ngspice measures, Gear integration and
 # tight tolerances, and takes supply currents of the whole comparator from
 # .op. Here the accepted design at tt is simulated again in two other ways.
 # A plain deck moves only A2, runs with trapezoidal integration and a 400th
@@ -38,7 +38,7 @@ proc crossing {times values after level rising} {
 
 puts "path_check.test: delay of $design at tt, bench and second simulation"
 
-test path_check-1.1 {EQ delays of A2 agree with a plain transient within 3%} -body {
+test path_check-1.1 {MATCH delays of A2 agree with a plain transient within 3%} -body {
     # Run the bench on bit 2 only
     set ::env(PATH_BITS) 2
     exec tclsh [file join $root benches path path.tcl] delay $design tt [file join $folder bench]
@@ -62,10 +62,10 @@ test path_check-1.1 {EQ delays of A2 agree with a plain transient within 3%} -bo
         }
         lappend lines "V$name src$name 0 $source" "XI$name $name src$name AUX 0 sg13g2_inv_1"
     }
-    lappend lines "XDUT [join [path::inputs]] EQ VDD 0 $top" \
-        "XLOAD Q 0 EQ AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE EQ 0 10f" \
+    lappend lines "XDUT [join [path::inputs]] MATCH VDD 0 $top" \
+        "XLOAD Q 0 MATCH AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE MATCH 0 10f" \
         ".tran [expr {$period / 400}] 3e-6" .control "set num_threads=1" run \
-        "wrdata waves.txt v(A2) v(EQ)" .endc .end
+        "wrdata waves.txt v(A2) v(MATCH)" .endc .end
     path::simulate [file join $folder plain] [join $lines \n]\n $netlist
 
     # Read the waveforms and interpolate
@@ -105,15 +105,15 @@ test path_check-2.1 {the whole comparator draws what its parts draw, within 2%} 
     set lines [path::header "one-mismatch parts" tt 25]
     lappend lines "VHI HI 0 0.40" "VS_MISMATCH vdd_mismatch 0 0.40" "VS_EQUAL vdd_equal 0 0.40" \
         "VS_NOR vdd_nor 0 0.40" "VS_CONTROL vdd_control 0 0.40" \
-        "XMISMATCH 0 HI 0 0 0 0 0 0 ne_mismatch z_mismatch 0 vdd_mismatch 0 acrl_study_slice"
+        "XMISMATCH 0 HI 0 0 0 0 0 0 neq_mismatch z_mismatch 0 vdd_mismatch 0 acrl_study_slice"
     for {set slice 0} {$slice < 7} {incr slice} {
-        lappend lines "XEQUAL$slice 0 0 0 0 0 0 0 0 ne_equal$slice z_equal$slice 0 vdd_equal 0 acrl_study_slice"
+        lappend lines "XEQUAL$slice 0 0 0 0 0 0 0 0 neq_equal$slice z_equal$slice 0 vdd_equal 0 acrl_study_slice"
     }
     set inputs {0 0 0 HI 0 0 0 0}
     if {[dict get $sizes feed] eq "z"} {
         lappend inputs HI HI HI 0 HI HI HI HI
     }
-    lappend lines "XNOR [join $inputs] 0 eq_nor vdd_nor 0 acrl_study_nor" \
+    lappend lines "XNOR [join $inputs] 0 match_nor vdd_nor 0 acrl_study_nor" \
         "XCONTROL HI pc pc_n vdd_control 0 acrl_study_pctl" \
         .control "set num_threads=1" op \
         "echo current \$&i(VS_MISMATCH) \$&i(VS_EQUAL) \$&i(VS_NOR) \$&i(VS_CONTROL) > parts.txt" \

@@ -82,7 +82,7 @@ test path_post-1.6 {kit worse than ACRL, and ACRL worse than kit, both orders} -
         [dict get [figures acrl_past_limit kit_good] delay_ratio]
 } -result {1.0000 1.0000 1.0010 0.9990}
 
-test path_post-1.7 {EQ at exactly 90% of VDD counts as settled} -body {
+test path_post-1.7 {MATCH at exactly 90% of VDD counts as settled} -body {
     refusal settled_at_limit
 } -result ok
 
@@ -104,17 +104,17 @@ test path_post-2.4 {no vdd line fails} -body {
     refusal no_vdd
 } -result {no_vdd.txt:1: event line before the vdd line}
 
-test path_post-2.5 {EQ short of its rail fails} -body {
+test path_post-2.5 {MATCH short of its rail fails} -body {
     refusal not_settled
-} -result {not_settled.txt:2: EQ after A0_back0 settled at 89.8% of VDD}
+} -result {not_settled.txt:2: MATCH after A0_back0 settled at 89.8% of VDD}
 
 test path_post-2.6 {a settle event left high fails} -body {
     refusal settle_high_low
-} -result {settle_high_low.txt:2: EQ after en_off_mismatch0 settled at 10.2% of VDD}
+} -result {settle_high_low.txt:2: MATCH after en_off_mismatch0 settled at 10.2% of VDD}
 
-test path_post-2.7 {EQ before its input fails} -body {
+test path_post-2.7 {MATCH before its input fails} -body {
     refusal negative_delay
-} -result {negative_delay.txt:2: event A0_from0 has EQ before its input}
+} -result {negative_delay.txt:2: event A0_from0 has MATCH before its input}
 
 test path_post-2.8 {an unknown edge fails} -body {
     refusal wrong_edge

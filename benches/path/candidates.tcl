@@ -5,7 +5,7 @@
 # count minimum-length NMOS. Pull-up is {width length}. Feed names what
 # drives the reduction's pre-drive: local NE_N inverters (ne) or the slice's
 # ACRL node Z (z). Period_scale lengthens the event period of a candidate
-# whose EQ would not settle within the corner's.
+# whose MATCH would not settle within the corner's.
 
 namespace eval path {
     variable shared {

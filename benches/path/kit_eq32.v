@@ -3,7 +3,7 @@ module kit_eq32 (
     input  wire [31:0] A,
     input  wire [31:0] B,
     input  wire        EN,
-    output wire        EQ
+    output wire        MATCH
 );
-    assign EQ = EN & (A == B);
+    assign MATCH = EN & (A == B);
 endmodule

@@ -1,7 +1,7 @@
 # Path study bench
 
 # Writes and runs the ngspice decks of the path study: the whole 32-bit
-# comparator EQ = EN & (A == B) in the kit design and in an ACRL candidate.
+# comparator MATCH = EN & (A == B) in the kit design and in an ACRL candidate.
 #
 #   tclsh benches/path/path.tcl delay DESIGN CORNER FOLDER
 #   tclsh benches/path/path.tcl op DESIGN POINT FOLDER
@@ -10,7 +10,7 @@
 # cells/schematic or cells/extracted, the comparator of the library's
 # cells. The extracted designs take the netlists of signoff extract from
 # build/extracted. A delay run times
-# every EQ edge of the event list and writes edges.txt. An op run solves the
+# every MATCH edge of the event list and writes edges.txt. An op run solves the
 # comparator in every state class and writes levels.txt and currents.txt.
 # Each run has its own folder and one ngspice thread.
 
@@ -23,8 +23,8 @@ namespace eval path {
     variable root [file normalize [file join $path_dir .. ..]]
 
     # Delay corners: process, supply, temperature, event period in s
-    # The period holds the slowest EQ edge of either design several times
-    # over; path_post.tcl fails any event whose EQ has not settled.
+    # The period holds the slowest MATCH edge of either design several times
+    # over; path_post.tcl fails any event whose MATCH has not settled.
     variable delayCorners {
         tt      {process tt vdd 0.40 temp 25 period 1e-6}
         ss      {process ss vdd 0.36 temp -40 period 200e-6}
@@ -138,7 +138,7 @@ proc path::inputs {} {
 # Event list
 # Each event is a dict: name, changes (input value ...), pin, edge (rise,
 # fall, settle or hold). A settle event moves many inputs at once and is
-# only checked for its final level. A hold event checks that EQ stays low.
+# only checked for its final level. A hold event checks that MATCH stays low.
 # Without enable, EN stays high and its events are left out.
 proc path::events {{enable 1}} {
     variable bits
@@ -167,7 +167,7 @@ proc path::events {{enable 1}} {
         # EN off and on with equal operands
         lappend events [dict create name en_off$base changes {EN 0} pin EN edge fall] \
             [dict create name en_on$base changes {EN 1} pin EN edge rise]
-        # EN on with a mismatch must keep EQ low
+        # EN on with a mismatch must keep MATCH low
         lappend events [dict create name en_off_mismatch$base changes [list EN 0 A0 $other] \
             pin "" edge settle level 0] \
             [dict create name en_on_mismatch$base changes {EN 1} pin EN edge hold] \
@@ -192,7 +192,7 @@ proc path::header {title process temp} {
 }
 
 # Delay deck
-# A kit sg13g2_inv_1 drives every input from an ideal source, and EQ carries
+# A kit sg13g2_inv_1 drives every input from an ideal source, and MATCH carries
 # one sg13g2_dfrbpq_1 D input plus 10 fF. Drivers and the load flip-flop
 # run from AUX, which is not measured.
 proc path::delayDeck {top corner {scale 1} {enable 1}} {
@@ -232,8 +232,8 @@ proc path::delayDeck {top corner {scale 1} {enable 1}} {
         lappend lines "V$name src$name 0 pwl([join $points])" \
             "XI$name $name src$name AUX 0 sg13g2_inv_1"
     }
-    lappend lines "XDUT [join [inputs]] EQ VDD 0 $top" \
-        "XLOAD Q 0 EQ AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE EQ 0 10f" \
+    lappend lines "XDUT [join [inputs]] MATCH VDD 0 $top" \
+        "XLOAD Q 0 MATCH AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE MATCH 0 10f" \
         [options] \
         ".tran [format %.6g [expr {$period / 10}]] [format %.6g $stop]"
 
@@ -248,16 +248,16 @@ proc path::delayDeck {top corner {scale 1} {enable 1}} {
         dict with event {}
         set end [format %.6g [expr {$time + 0.999 * $period}]]
         set start [format %.6g $time]
-        lappend lines "meas tran end$index find v(EQ) at=$end"
+        lappend lines "meas tran end$index find v(MATCH) at=$end"
         switch -- $edge {
             rise - fall {
                 lappend lines "meas tran in$index when v($pin)=$half td=$start cross=1" \
-                    "meas tran eq$index when v(EQ)=$half td=$start $edge=1" \
-                    "let in$index = in$index - $start" "let eq$index = eq$index - $start" \
-                    "echo event $name $edge \$&in$index \$&eq$index \$&end$index >> edges.txt"
+                    "meas tran match$index when v(MATCH)=$half td=$start $edge=1" \
+                    "let in$index = in$index - $start" "let match$index = match$index - $start" \
+                    "echo event $name $edge \$&in$index \$&match$index \$&end$index >> edges.txt"
             }
             hold {
-                lappend lines "meas tran peak$index max v(EQ) from=$start to=$end" \
+                lappend lines "meas tran peak$index max v(MATCH) from=$start to=$end" \
                     "echo hold $name \$&peak$index \$&end$index >> edges.txt"
             }
             settle {
@@ -349,10 +349,10 @@ proc path::expected {state gated} {
         set any [expr {$any || $mismatch}]
     }
     if {$off} {
-        lappend nodes eq 0 xr.x 0
+        lappend nodes match 0 xr.x 0
     } else {
         set pulled [expr {$any || !$EN}]
-        lappend nodes eq [expr {!$pulled}] xr.x [expr {$pulled ? "raised" : 0}]
+        lappend nodes match [expr {!$pulled}] xr.x [expr {$pulled ? "raised" : 0}]
     }
     return $nodes
 }
@@ -382,7 +382,7 @@ proc path::opDeck {top design point} {
         }
         lappend pins [expr {[dict get $state EN] ? "HI" : 0}]
         lappend lines "V$name vdd_$name 0 $vdd" \
-            "X$name [join $pins] eq_$name vdd_$name 0 $top"
+            "X$name [join $pins] match_$name vdd_$name 0 $top"
         lappend control "echo current $name \$&i(V$name) >> currents.txt"
         if {[string match kit* $design]} {
             set nodes [list eq [expr {[dict get $state EN] && [dict get $state A] eq [dict get $state B]}]]
@@ -390,7 +390,7 @@ proc path::opDeck {top design point} {
             set nodes [expected $state $gated]
         }
         foreach {node value} $nodes {
-            set probe [expr {$node eq "eq" ? "eq_$name" : "x$name.$node"}]
+            set probe [expr {$node eq "match" ? "match_$name" : "x$name.$node"}]
             lappend control "echo $top $name $node $value \$&v($probe) >> levels.txt"
         }
     }

@@ -1,13 +1,13 @@
 # Path study post-processor
 
 # Reads the edges.txt of a kit run and of an ACRL run at one corner and
-# prints each design's worst EQ edge and their ratio. An ACRL run without
+# prints each design's worst MATCH edge and their ratio. An ACRL run without
 # EN edges is compared on data edges only.
 #
 #   tclsh benches/path/path_post.tcl ?-max RATIO? KIT_FOLDER ACRL_FOLDER
 #
 # With -max, a ratio above RATIO exits 1 after the report.
-# Every event must have both crossings, a positive delay and an EQ that
+# Every event must have both crossings, a positive delay and an MATCH that
 # settles within 10% of its rail before the next event, or the run fails.
 
 namespace eval path_post {}
@@ -82,7 +82,7 @@ proc path_post::read {file} {
                 if {$edge ni {rise fall}} {fail $where "edge must be rise or fall, found $edge"}
                 lassign [numbers $where [lrange $fields 3 5]] input output settled
                 set delay [expr {$output - $input}]
-                if {$delay <= 0} {fail $where "event $name has EQ before its input"}
+                if {$delay <= 0} {fail $where "event $name has MATCH before its input"}
                 checkSettled $where $name [expr {$edge eq "rise"}] $settled $vdd
                 lappend events [list $name $edge $delay]
             }
@@ -110,7 +110,7 @@ proc path_post::read {file} {
 proc path_post::checkSettled {where name high volts vdd} {
     set percent [format %.6f [expr {100.0 * $volts / $vdd}]]
     if {($high && $percent < 90) || (!$high && $percent > 10)} {
-        fail $where "EQ after $name settled at [format %.1f $percent]% of VDD"
+        fail $where "MATCH after $name settled at [format %.1f $percent]% of VDD"
     }
 }
 
@@ -131,7 +131,7 @@ proc path_post::worst {run} {
     return $result
 }
 
-# Highest EQ while EN rises on a mismatch, as a share of VDD
+# Highest MATCH while EN rises on a mismatch, as a share of VDD
 proc path_post::holdPeak {run} {
     set peak 0
     foreach hold [dict get $run holds] {

@@ -4,7 +4,7 @@
 * schematic of 2026-12-22. It times the rising output into cload against a
 * kit sg13g2_inv_1 into the same load, from input 50% to output 50%. A
 * rising output of a ratioed node is carried by its long pull-up alone, so
-* this is the edge that a bare ratioed EQ would show.
+* this is the edge that a bare ratioed MATCH would show.
 
 .param vdd=0.36
 .temp -40

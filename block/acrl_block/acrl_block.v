@@ -41,16 +41,16 @@ module acrl_block (
 
     acrl_eq4_1 handle_compare0 (.A0(rx_q[0]),  .A1(rx_q[1]),  .A2(rx_q[2]),  .A3(rx_q[3]),
                                 .B0(handle_q[0]),  .B1(handle_q[1]),  .B2(handle_q[2]),  .B3(handle_q[3]),
-                                .NE(mismatch[0]));
+                                .NEQ(mismatch[0]));
     acrl_eq4_1 handle_compare1 (.A0(rx_q[4]),  .A1(rx_q[5]),  .A2(rx_q[6]),  .A3(rx_q[7]),
                                 .B0(handle_q[4]),  .B1(handle_q[5]),  .B2(handle_q[6]),  .B3(handle_q[7]),
-                                .NE(mismatch[1]));
+                                .NEQ(mismatch[1]));
     acrl_eq4_1 handle_compare2 (.A0(rx_q[8]),  .A1(rx_q[9]),  .A2(rx_q[10]), .A3(rx_q[11]),
                                 .B0(handle_q[8]),  .B1(handle_q[9]),  .B2(handle_q[10]), .B3(handle_q[11]),
-                                .NE(mismatch[2]));
+                                .NEQ(mismatch[2]));
     acrl_eq4_1 handle_compare3 (.A0(rx_q[12]), .A1(rx_q[13]), .A2(rx_q[14]), .A3(rx_q[15]),
                                 .B0(handle_q[12]), .B1(handle_q[13]), .B2(handle_q[14]), .B3(handle_q[15]),
-                                .NE(mismatch[3]));
+                                .NEQ(mismatch[3]));
 
     // Byte parity trees, high on a parity error
     // Eight XNOR2 over nine bits give the XOR of all nine, as the inversions

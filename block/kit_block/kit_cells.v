@@ -12,13 +12,13 @@ endmodule
 // Four-bit mismatch as four XNOR2 into a NAND4
 module acrl_eq4_1 (input wire A0, input wire A1, input wire A2, input wire A3,
                    input wire B0, input wire B1, input wire B2, input wire B3,
-                   output wire NE);
+                   output wire NEQ);
     wire [3:0] equal;
     sg13g2_xnor2_1 bit0 (.A(A0), .B(B0), .Y(equal[0]));
     sg13g2_xnor2_1 bit1 (.A(A1), .B(B1), .Y(equal[1]));
     sg13g2_xnor2_1 bit2 (.A(A2), .B(B2), .Y(equal[2]));
     sg13g2_xnor2_1 bit3 (.A(A3), .B(B3), .Y(equal[3]));
-    sg13g2_nand4_1 reduce (.A(equal[0]), .B(equal[1]), .C(equal[2]), .D(equal[3]), .Y(NE));
+    sg13g2_nand4_1 reduce (.A(equal[0]), .B(equal[1]), .C(equal[2]), .D(equal[3]), .Y(NEQ));
 endmodule
 
 // NOR8 as two NOR4 into an AND2

@@ -1,8 +1,8 @@
 * acrl_eq4_1 schematic
-* NE = (A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3). The single source of
+* NEQ = (A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3). The single source of
 * device sizes: the layout recipe reads them. Sizes are the accepted point
 * of the path study, ungated.
-.subckt acrl_eq4_1 A0 A1 A2 A3 B0 B1 B2 B3 NE VDD VSS
+.subckt acrl_eq4_1 A0 A1 A2 A3 B0 B1 B2 B3 NEQ VDD VSS
 * bit 0: input inverters
 XNA0 A0_N A0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA0 A0_N A0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
@@ -68,6 +68,6 @@ XU Z x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * load, one minimum-length NMOS with its gate at VDD
 XL x VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 * static output inverter
-XNO NE Z VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XPO NE Z VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNO NEQ Z VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPO NEQ Z VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 .ends

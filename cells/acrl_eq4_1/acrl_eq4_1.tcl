@@ -49,8 +49,8 @@ set supply_break 0.51
 set load_break 0.6
 
 # Place the output inverter
-lassign [row::chain {NE XNO VSS} 0.255 $nmos_top top] x_ne x_output x_output_vss
-row::chain {NE XPO VDD} $x_ne $pmos_bottom bottom
+lassign [row::chain {NEQ XNO VSS} 0.255 $nmos_top top] x_neq x_output x_output_vss
+row::chain {NEQ XPO VDD} $x_neq $pmos_bottom bottom
 row::link XNO XPO
 
 # Place the bits and their inverters
@@ -140,14 +140,14 @@ for {set bit 0} {$bit < 4} {incr bit} {
     row::reach Z $middle($bit) $track_low
 }
 
-# Output NE on the output inverter riser
-row::riser NE $x_ne
-set ne_bottom [expr {$nmos_top - [schematic::get XNO w] + 0.07}]
-set ne_top [expr {$pmos_bottom + [schematic::get XPO w] - 0.07}]
-row::pin NE [expr {$x_ne - 0.08}] $ne_bottom [expr {$x_ne + 0.08}] $ne_top signal output
+# Output NEQ on the output inverter riser
+row::riser NEQ $x_neq
+set neq_bottom [expr {$nmos_top - [schematic::get XNO w] + 0.07}]
+set neq_top [expr {$pmos_bottom + [schematic::get XPO w] - 0.07}]
+row::pin NEQ [expr {$x_neq - 0.08}] $neq_bottom [expr {$x_neq + 0.08}] $neq_top signal output
 
 # Ratioed node Z on the low track
-# The output gate contact steps right, clear of the NE riser. Z ends on
+# The output gate contact steps right, clear of the NEQ riser. Z ends on
 # the pull-up drain. Before each bit but the first, Z dips 0.055 um from
 # just past the low turn to the bit's riser, which makes room for the x
 # landing on the middle track above it.
