@@ -6,6 +6,7 @@
 # make docs     writes the generated tables in doc/ again, after make test
 # make path     runs the path study at the accepted point, tt and ss (in make test)
 # make study    runs every candidate of the path study and writes its tables
+# make margin-study  runs every candidate of the mismatch study and writes its tables
 # make kit-netlist  maps the kit comparator again with Yosys
 # make extract  writes the netlists with parasitics of every cell (signoff extract)
 # make levels-compare  runs the wide cells' levels bench in every state (in make test)
@@ -41,7 +42,8 @@ LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 
                 $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
 
 .PHONY: all layout lib kit-lib views docs test unit pending clean path study kit-netlist \
-        extract levels-compare path-extracted path-cells block kit-block pin-access routing-cost
+        extract levels-compare path-extracted path-cells block kit-block pin-access routing-cost \
+        margin-study
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -216,6 +218,67 @@ study: $(foreach corner,$(DELAY_CORNERS),build/path/delay/kit/$(corner)/edges.tx
        $(foreach point,$(LEVEL_POINTS),build/path/op/kit/$(point)/levels.txt \
          $(foreach design,$(STUDY_DESIGNS),build/path/op/$(design)/$(point)/levels.txt))
 	tclsh benches/path/study.tcl doc/path_study_tables.md
+
+# Mismatch study
+# One run a folder and one ngspice thread, so make -jN runs N at once. The
+# study's seeds are its own (benches/margin/margin.tcl).
+MARGIN_SOURCES := benches/margin/margin.tcl benches/margin/cells.tcl benches/margin/candidates.tcl \
+                  benches/ngspice.tcl benches/levels_deck.tcl
+MARGIN_CANDIDATES := $(shell echo 'source benches/margin/candidates.tcl; puts [dict keys $$margin::candidates]' | tclsh)
+MARGIN_ACCEPTED := $(shell echo 'source benches/margin/candidates.tcl; puts $$margin::accepted' | tclsh)
+MARGIN_POINTS := tt_85c_0v36 tt_85c_0v44 fs_85c_0v44 ff_85c_0v44
+MARGIN_LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 85c,\
+                       $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
+
+build/margin/%/cells/acrl_nor8_1.spice: $(MARGIN_SOURCES) benches/margin/study.tcl
+	tclsh benches/margin/study.tcl cells $* $(@D)
+
+define MARGIN_CELL_RULE
+build/margin/%/margin/$(1)/$(2)/margins.txt: $(MARGIN_SOURCES)
+	tclsh benches/margin/margin.tcl margin $$* $(1) $(2) $$(@D)
+endef
+$(foreach cell,$(CELLS),$(foreach point,$(MARGIN_POINTS),\
+  $(eval $(call MARGIN_CELL_RULE,$(cell),$(point)))))
+
+define MARGIN_POINT_RULE
+build/margin/%/levels/$(1)/levels.txt: $(MARGIN_SOURCES) $(FUNCS)
+	tclsh benches/margin/margin.tcl levels $$* $(1) $$(@D)
+endef
+$(foreach point,$(MARGIN_LEVEL_POINTS),$(eval $(call MARGIN_POINT_RULE,$(point))))
+
+define MARGIN_DELAY_RULE
+build/margin/%/delay/$(1)/edges.txt: build/margin/%/cells/acrl_nor8_1.spice $(PATH_SOURCES)
+	tclsh benches/path/path.tcl delay margin/$$* $(1) $$(@D)
+endef
+$(foreach corner,$(DELAY_CORNERS),$(eval $(call MARGIN_DELAY_RULE,$(corner))))
+
+define MARGIN_XNOR2_RULE
+build/margin/%/xnor2/$(1)/acrl/edges.txt: build/margin/%/cells/acrl_nor8_1.spice \
+		benches/xnor2_delay.tcl $(PATH_SOURCES)
+	tclsh benches/xnor2_delay.tcl $(1) build/margin/$$*/cells/acrl_xnor2_1.spice \
+		build/margin/$$*/xnor2/$(1)
+endef
+$(foreach corner,tt ss,$(eval $(call MARGIN_XNOR2_RULE,$(corner))))
+
+build/margin/%/op/tt_nominal/currents.txt: build/margin/%/cells/acrl_nor8_1.spice $(PATH_SOURCES)
+	tclsh benches/path/path.tcl op margin/$* tt_nominal $(@D)
+
+# Second method at one point: the slice's single mismatch at tt, 85 C, 0.36 V
+MARGIN_SHIFT := build/margin/$(MARGIN_ACCEPTED)/shift/acrl_eq4_1/tt_85c_0v36/A1000_B0000/shift.txt
+
+$(MARGIN_SHIFT): $(MARGIN_SOURCES)
+	tclsh benches/margin/margin.tcl shift $(MARGIN_ACCEPTED) acrl_eq4_1 tt_85c_0v36 A1000_B0000 $(@D)
+
+margin-study: $(foreach name,$(MARGIN_CANDIDATES),\
+                $(foreach cell,$(CELLS),$(foreach point,$(MARGIN_POINTS),\
+                  build/margin/$(name)/margin/$(cell)/$(point)/margins.txt)) \
+                $(foreach point,$(MARGIN_LEVEL_POINTS),build/margin/$(name)/levels/$(point)/levels.txt) \
+                $(foreach corner,$(DELAY_CORNERS),build/margin/$(name)/delay/$(corner)/edges.txt \
+                  build/path/delay/kit/$(corner)/edges.txt) \
+                $(foreach corner,tt ss,build/margin/$(name)/xnor2/$(corner)/acrl/edges.txt) \
+                build/margin/$(name)/op/tt_nominal/currents.txt) $(MARGIN_SHIFT)
+	tclsh benches/margin/study.tcl tables doc/margin_study_tables.md
+	@cat $(MARGIN_SHIFT)
 
 kit-netlist:
 	TMPDIR=/tmp yosys -q -c benches/path/kit_synth.tcl

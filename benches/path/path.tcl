@@ -57,22 +57,29 @@ proc path::design {design} {
     if {[regexp {^cells/(schematic|extracted)$} $design -> view]} {
         return [list [cellsComparator [cellNetlists $view]] acrl_eq32]
     }
+    if {[regexp {^margin/([a-z0-9_]+)$} $design -> name]} {
+        return [list [cellsComparator [cellNetlists margin/$name]] acrl_eq32]
+    }
     if {![regexp {^([a-z0-9_]+)/(gated|ungated)$} $design -> name gating]} {
         error "path: design '$design' is not kit, kit/extracted, cells/schematic,\
-            cells/extracted, CANDIDATE/gated or CANDIDATE/ungated"
+            cells/extracted, margin/NAME, CANDIDATE/gated or CANDIDATE/ungated"
     }
     return [list [comparator [candidate $name] [expr {$gating eq "gated"}]] acrl_eq32]
 }
 
 # Netlists of the library's cells
-# The schematics, or the netlists with parasitics that signoff extract
-# writes into build/extracted.
+# The schematics, the netlists with parasitics that signoff extract writes
+# into build/extracted, or a mismatch study candidate's cells, which
+# benches/margin/study.tcl writes into build/margin/NAME/cells.
 proc path::cellNetlists {view} {
     variable root
     set text ""
     foreach cell {acrl_eq4_1 acrl_nor8_1} {
-        set file [expr {$view eq "schematic" ? [file join $root cells $cell $cell.spice]
-            : [file join $root build extracted $cell.spice]}]
+        switch -glob -- $view {
+            schematic {set file [file join $root cells $cell $cell.spice]}
+            extracted {set file [file join $root build extracted $cell.spice]}
+            margin/* {set file [file join $root build $view cells $cell.spice]}
+        }
         if {[catch {open $file} channel]} {
             error "path: cannot read the $view netlist of $cell ($file)"
         }
@@ -113,12 +120,13 @@ proc path::kitExtracted {text} {
 # The plain cells have none: their comparator is eight acrl_eq4_1 and one
 # acrl_nor8_1, and EN waits for the gated cells.
 proc path::enabled {design} {
-    return [expr {![string match cells/* $design]}]
+    return [expr {![string match cells/* $design] && ![string match margin/* $design]}]
 }
 
 # Event period of a design, as a multiple of the corner's
 proc path::periodScale {design} {
-    if {[string match kit* $design] || [string match cells/* $design]} {
+    if {[string match kit* $design] || [string match cells/* $design]
+            || [string match margin/* $design]} {
         return 1
     }
     set sizes [candidate [lindex [split $design /] 0]]
@@ -385,7 +393,7 @@ proc path::opDeck {top design point} {
             "X$name [join $pins] match_$name vdd_$name 0 $top"
         lappend control "echo current $name \$&i(V$name) >> currents.txt"
         if {[string match kit* $design]} {
-            set nodes [list eq [expr {[dict get $state EN] && [dict get $state A] eq [dict get $state B]}]]
+            set nodes [list match [expr {[dict get $state EN] && [dict get $state A] eq [dict get $state B]}]]
         } else {
             set nodes [expected $state $gated]
         }

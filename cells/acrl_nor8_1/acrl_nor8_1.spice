@@ -1,6 +1,6 @@
 * acrl_nor8_1 schematic
 * Y = !(A0 | ... | A7). The single source of device sizes: the layout recipe
-* reads them. Sizes are the reduction of the path study's accepted point.
+* reads them. Sizes are the accepted point of the mismatch sizing study.
 * The 1.50 um pull-downs and the 2.00 um pull-up are drawn as parallel
 * fingers, which are written here as parallel devices.
 .subckt acrl_nor8_1 A0 A1 A2 A3 A4 A5 A6 A7 Y VDD VSS
@@ -57,6 +57,7 @@ XU1 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XU2 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XU3 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XU4 Y x VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-* load, one minimum-length NMOS with its gate at VDD
-XL x VDD VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+* load, two minimum-length NMOS in series with their gates at VDD
+XL1 x VDD l1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XL2 l1 VDD VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 .ends

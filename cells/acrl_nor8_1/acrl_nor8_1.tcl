@@ -2,9 +2,10 @@
 
 # Sizes come from acrl_nor8_1.spice. The pull-down fingers stand in four
 # groups of two inputs, with the input inverters in pairs between them, the
-# load on the left and the last inverter on the right. Above each group
-# stand the two pre-drives of its inputs and one pull-up finger. The
-# inverter PMOS share their gate columns with the inverter NMOS.
+# two load devices in one chain on the left and the last inverter on the
+# right. Above each group stand the two pre-drives of its inputs and one
+# pull-up finger. The inverter PMOS share their gate columns with the
+# inverter NMOS.
 #
 # No input needs a wire. A poly bar under the NMOS row joins each inverter
 # gate to its two pull-down fingers, and the pin is a contact on the
@@ -18,7 +19,7 @@
 # and x rises or hops on Metal2 over it.
 
 schematic::read cells/acrl_nor8_1/acrl_nor8_1.spice acrl_nor8_1
-row::start acrl_nor8_1 38
+row::start acrl_nor8_1 39
 
 # Device rows
 # The wide rows face each other across the channel as in acrl_xnor2_1. The
@@ -62,8 +63,10 @@ set inverter_break 0.54
 set load_break 0.51
 
 # Place the load and the first inverter
-# The load is wider than the inverter NMOS, so each has its own chain.
-lassign [row::chain {x XL VSS} 0.255 $inverter_nmos_top top] x_load_drain x_load x_load_vss
+# The load devices are wider than the inverter NMOS, so each has its own
+# chain. The two load devices share their middle node l1.
+lassign [row::chain {x XL1 l1 XL2 VSS} 0.255 $inverter_nmos_top top] \
+    x_load_drain - - - x_load_vss
 lassign [row::chain {VSS XN0 A0_N} [expr {$x_load_vss + $load_break}] $inverter_nmos_top top] \
     x_first_vss - drain(0)
 row::chain {VDD XP0 A0_N} $x_first_vss $inverter_pmos_bottom bottom
@@ -193,9 +196,12 @@ for {set group 0} {$group < 4} {incr group} {
 }
 row::mark x [lindex $group_contacts(0) 1] $track_high
 
-# Load gate to VDD
-# The plate runs up to the source contact, so that no slot stays under it.
-set load_contact [row::gate XL $drain_high 0 0]
+# Load gates to VDD
+# A poly bar over the load joins both gates to one contact. The plate runs
+# up to the source contact, so that no slot stays under it.
+set load_first [row::column XL1 $drain_high]
+set load_contact [row::gate XL2 $drain_high 0 0]
+row::path poly 0.13 [list $load_first $drain_high] [list $load_contact $drain_high]
 row::rect metal1 [expr {$load_contact - 0.08}] [expr {$drain_high - 0.13}] \
     [expr {$x_first_vss + 0.13}] [expr {$inverter_pmos_bottom + 0.1}]
 
