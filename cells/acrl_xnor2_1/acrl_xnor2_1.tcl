@@ -2,15 +2,17 @@
 
 # Sizes come from acrl_xnor2_1.spice. Three pairs of chains share their gate
 # columns: the input inverters, the pull-down under the pre-drive, and the
-# load under the pull-up. Three Metal1 tracks cross the channel between the
-# rows, so B_N climbs from its NMOS to its PMOS on a Metal2 strap, and x
-# leaves the pre-drive on Metal2 over the tracks.
+# two-device load under the pull-up. The pull-up stands over the first load
+# device, with its VDD contact over the load's middle node, where it comes
+# down to the joined load gates. Three Metal1 tracks cross the channel
+# between the rows, so B_N climbs from its NMOS to its PMOS on a Metal2
+# strap, and x leaves the pre-drive on Metal2 over the tracks.
 #
 # B_N is the short inverter output and A_N the long one, because the
 # falling B edges are the slowest arcs of the cell even in the schematic.
 
 schematic::read cells/acrl_xnor2_1/acrl_xnor2_1.spice acrl_xnor2_1
-row::start acrl_xnor2_1 11
+row::start acrl_xnor2_1 12
 
 # Device rows
 # The wide rows face each other across the channel: the NMOS as high as the
@@ -31,8 +33,9 @@ set track_high 2.48
 
 # Breaks between chains
 # Both are wider than the 0.51 um minimum, for the B_N contact in the first
-# and the x drop in the second.
-set inverter_break 0.58
+# and the x drop in the second. The first is as narrow as the B_N contact
+# allows, which keeps the load diffusion half an Activ space from the edge.
+set inverter_break 0.57
 set load_break 0.6
 
 # Place the chains
@@ -42,8 +45,8 @@ row::chain {A_N XPA VDD XPB B_N} $x_an $pmos_bottom bottom
 lassign [row::chain {VSS XD2 d1 XD1 Y XD3 d2 XD4 VSS} [expr {$x_bn + $inverter_break}] \
     $nmos_top top] x_left x_bn_gate x_d1 x_a_gate x_mid x_b_gate x_d2 x_an_gate x_right
 row::chain {VDD XR3 q2 XR4 x XR2 q1 XR1 VDD} $x_left $pmos_bottom bottom
-lassign [row::chain {x XL1 VSS} [expr {$x_right + $load_break}] $nmos_top top] \
-    x_load x_load_gate x_load_vss
+lassign [row::chain {x XL1 l1 XL2 VSS} [expr {$x_right + $load_break}] $nmos_top top] \
+    x_load x_load_gate x_load_middle
 row::chain {Y XU VDD} $x_load $pullup_bottom bottom
 
 # Join the shared gate columns
@@ -116,10 +119,21 @@ row::path metal2 0.22 [list $x_mid $x_strap] [list $x_drop $x_strap] \
     [list $x_drop $x_load_via] [list $x_via $x_load_via]
 row::mark x $x_drop $x_gate
 
-# Load gate to VDD
+# Load gates to VDD
+# A poly plate as tall as the contact's poly joins both load gates over
+# the load, since a thin bar would leave a notch beside the contact. The
+# pull-up's VDD contact comes down to the plate's middle.
 set load_height 1.68
-set load_contact [row::gate XL1 $load_height 0.1 0]
-row::reach VDD $x_load_vss $load_height
-row::path metal1 0.16 [list $load_contact $load_height] [list $x_load_vss $load_height]
+set load_left [row::column XL1 $load_height]
+set load_right [row::column XL2 $load_height]
+row::rect poly [expr {$load_left - 0.065}] [expr {$load_height - 0.15}] \
+    [expr {$load_right + 0.065}] [expr {$load_height + 0.15}]
+row::contact $x_load_middle $load_height
+row::reach VDD $x_load_middle $load_height
+
+# Middle node of the load
+# Extend its contact pad down toward the rail to the Metal1 minimum area.
+set middle_bottom 0.55
+row::reach l1 $x_load_middle $middle_bottom
 
 row::finish
