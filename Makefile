@@ -192,11 +192,11 @@ path: $(foreach corner,tt ss,build/path/delay/kit/$(corner)/edges.txt \
 # The cells' extracted comparator against the extracted kit comparator, with the limit
 path-extracted: $(foreach corner,tt ss,build/path/delay/kit/extracted/$(corner)/edges.txt \
                   build/path/delay/cells/extracted/$(corner)/edges.txt)
-	@for corner in tt ss; do \
+	@status=0; for corner in tt ss; do \
 		echo "path: cells/extracted against kit/extracted at $$corner"; \
 		tclsh benches/path/path_post.tcl -max 1.0 build/path/delay/kit/extracted/$$corner \
-			build/path/delay/cells/extracted/$$corner || exit 1; \
-	done
+			build/path/delay/cells/extracted/$$corner || status=1; \
+	done; exit $$status
 
 # The cells' comparator against the kit comparator, schematic against
 # schematic and extracted against extracted
@@ -230,7 +230,8 @@ MARGIN_POINTS := tt_85c_0v36 tt_85c_0v44 fs_85c_0v44 ff_85c_0v44
 MARGIN_LEVEL_POINTS := tt_nominal $(foreach process,tt ss sf fs ff,$(foreach temp,n40c 85c,\
                        $(foreach vdd,0v36 0v44,$(process)_$(temp)_$(vdd))))
 
-build/margin/%/cells/acrl_nor8_1.spice: $(MARGIN_SOURCES) benches/margin/study.tcl
+build/margin/%/cells/acrl_nor8_1.spice: benches/margin/cells.tcl benches/margin/candidates.tcl \
+		benches/margin/study.tcl
 	tclsh benches/margin/study.tcl cells $* $(@D)
 
 define MARGIN_CELL_RULE
@@ -260,8 +261,8 @@ build/margin/%/xnor2/$(1)/acrl/edges.txt: build/margin/%/cells/acrl_nor8_1.spice
 endef
 $(foreach corner,tt ss,$(eval $(call MARGIN_XNOR2_RULE,$(corner))))
 
-build/margin/%/op/tt_nominal/currents.txt: build/margin/%/cells/acrl_nor8_1.spice $(PATH_SOURCES)
-	tclsh benches/path/path.tcl op margin/$* tt_nominal $(@D)
+build/margin/%/current/currents.txt: $(MARGIN_SOURCES)
+	tclsh benches/margin/margin.tcl current $* $(@D)
 
 # Second method at one point: the slice's single mismatch at tt, 85 C, 0.36 V
 MARGIN_SHIFT := build/margin/$(MARGIN_ACCEPTED)/shift/acrl_eq4_1/tt_85c_0v36/A1000_B0000/shift.txt
@@ -276,7 +277,7 @@ margin-study: $(foreach name,$(MARGIN_CANDIDATES),\
                 $(foreach corner,$(DELAY_CORNERS),build/margin/$(name)/delay/$(corner)/edges.txt \
                   build/path/delay/kit/$(corner)/edges.txt) \
                 $(foreach corner,tt ss,build/margin/$(name)/xnor2/$(corner)/acrl/edges.txt) \
-                build/margin/$(name)/op/tt_nominal/currents.txt) $(MARGIN_SHIFT)
+                build/margin/$(name)/current/currents.txt) $(MARGIN_SHIFT)
 	tclsh benches/margin/study.tcl tables doc/margin_study_tables.md
 	@cat $(MARGIN_SHIFT)
 

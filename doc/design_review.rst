@@ -19,8 +19,9 @@ rule its row gives.
 Corner names follow *ACRL equality macro for SG13G2*, section Corners. The
 findings come from *Design review of the ACRL plan*, first round (rows 1 to
 10), from an earlier *Cases from a second review of the plan* (rows 11 to
-15), and from its second round, on budgets and the change to the fast gate
-style (rows B1 to B5 and C1 to C4).
+15), from its second round, on budgets and the change to the fast gate
+style (rows B1 to B5 and C1 to C4), and from its third round, on local
+mismatch, pin names and the CI budget (rows D0 to D5).
 
 What covers the built cells today
 ---------------------------------
@@ -38,6 +39,12 @@ What covers the built cells today
      - The levels deck written from each cell's function file, and the
        wide cells' reduced states against all 256 states at sf cold and fs
        hot, in CI
+   * - ``benches/mismatch.sp`` with ``benches/mismatch_post.tcl``
+     - Rows ``low_level_mismatch`` and ``high_level_mismatch`` in
+       ``signoff/skew.toml``, 30 samples at tt, 85 °C, 0.36 V and 0.44 V
+   * - *Mismatch study*, ``benches/margin``
+     - Each level-setting state's margin in sigma on the study's own
+       seeds, checked once against the threshold shift method
    * - ``tests/faults/xnor2_swapped_predrive.patch``
      - A ``[[fault]]`` in ``signoff/skew.toml`` that must fail ``low_level``
    * - ``tests/faults/nor8_cut_control_node.patch``
@@ -171,10 +178,10 @@ Findings
      - serious
      - Not built. Gated cells open the pre-drive header first, then feed the
        pull-up and release the clamp once ``x`` has settled. A transient
-       check holds EQ below 10% of VDD as EN rises on each mismatch vector.
+       check holds MATCH below 10% of VDD as EN rises on each mismatch vector.
      - Wake probe. ``review:en_rise_pulse``
    * - 12
-     - The delay vectors time almost no EQ edge and leave out the wake-up
+     - The delay vectors time almost no MATCH edge and leave out the wake-up
        from EN
      - serious
      - Not built. With EN high, ``compare`` steps from equal to each
@@ -198,10 +205,10 @@ Findings
        checks that the kit netlist holds no port buffer.
      - ``review:kit_port_buffers``
    * - 15
-     - EQ is a bare ratioed node, and ``compare`` states no load on it
+     - MATCH is a bare ratioed node, and ``compare`` states no load on it
      - serious
      - Not built. ``compare`` puts one stated load, a routed wire and a kit
-       flip-flop input, on EQ of both designs. The macro drives EQ from a
+       flip-flop input, on MATCH of both designs. The macro drives MATCH from a
        stage sized for that load.
      - Load probe. ``review:eq_load``
 
@@ -263,7 +270,7 @@ Second round: budgets and the fast gate style
        ``acrl_xnor2_1`` is checked against a hand integral at tt and ss.
      - ``tests/char_checks.test``; ``signoff`` ``arcs``
    * - C1
-     - The fast style's gain was measured without ``NE_N`` inverters,
+     - The fast style's gain was measured without ``NEQ_N`` inverters,
        headers or ``EN`` through ``PC_N``
      - serious
      - The path study runs the planned cells, gated and ungated, and times
@@ -278,7 +285,7 @@ Second round: budgets and the fast gate style
      - A load flip-flop at mid-rail in ``.op`` inflates the idle ratio
      - serious
      - Not built for ``compare``. The path study's op deck drives the
-       comparator's inputs from ideal rails and loads ``EQ`` with nothing,
+       comparator's inputs from ideal rails and loads ``MATCH`` with nothing,
        so no flip-flop is solved there. Its delay deck runs drivers and the
        load flip-flop from a supply that is not measured.
      - ``review:compare_storage_nodes``
@@ -295,6 +302,59 @@ Second round: budgets and the fast gate style
      - The three limits files are copied from the lock, and ``signoff lock``
        passes in both configurations.
      - ``lock`` in ``signoff run``
+   * - D0
+     - Today's cells under mismatch: the slice over 10% in 24 of 30 samples
+       at 0.36 V, ``acrl_xnor2_1`` in 4, ``acrl_nor8_1`` in none
+     - serious
+     - The locked rows ``low_level_mismatch`` and ``high_level_mismatch``
+       run on the ``mismatch`` bench. The review's figures were run again on
+       the levels deck before any change and came out the same. The
+       ratioed devices were sized for mismatch (*Mismatch study*).
+     - ``signoff run signoff/skew.toml``, both rows
+   * - D1
+     - One copy of each state in eight copies makes a mismatch run too slow
+       for the CI budget
+     - serious
+     - The ``mismatch`` deck copies a cell's states only where it has fewer
+       than eight level-setting states a sample, so ``acrl_xnor2_1`` takes
+       four copies and the wide cells one. The full-state levels comparison
+       and the budget table belong to the CI budget issue.
+     - ``tests/levels_deck.test``, stage times in CI
+   * - D2
+     - Sizing to ``signoff``'s 30 fixed samples makes the CI row a copy of
+       its own acceptance test, and a design that just passes fails about
+       one macro in six
+     - serious
+     - The study draws its own seeds (1001 to 1004) and estimates each
+       level-setting state's margin in sigma from two log current ratios
+       that are close to normal, checked at one point against the most
+       probable failure point of a threshold shift search.
+     - *Mismatch study*, ``make margin-study``, ``tests/margin.test``
+   * - D3
+     - Sizing the pull-up, load and pre-drive first loads ``x`` and slows
+       the rising output
+     - serious
+     - The study tried wider pull-downs first, then stacked loads, and
+       judged every point on the delay ratio at tt and ss. Wider pull-downs
+       alone did not reach the margin, as ``x`` tips over in its own
+       ratio, so the accepted point adds a stacked load.
+     - *Mismatch study tables*, ``make path-extracted`` in CI
+   * - D4
+     - ngspice reads ``eq`` and ``ne`` as operators, so ``v(eq)`` and
+       ``v(ne)`` fail
+     - serious
+     - The slice's output is ``NEQ`` in every view, bench, the block and
+       the documents, and ``signoff`` ``logic`` and ``arcs`` now run on
+       ``acrl_eq4_1``. The path study's comparator output is ``MATCH``. The
+       macro and its benches are not built.
+     - ``signoff run signoff/acrl.toml``; ``review:macro_match``
+   * - D5
+     - The load flip-flop of ``compare`` finds the same mid-rail state in
+       every ``.op`` at ff hot
+     - serious
+     - Not built. ``compare`` must set the stored state before every
+       ``.op`` and keep the rail check as a guard.
+     - ``review:compare_stored_state``
 
 Probes
 ------

@@ -86,6 +86,12 @@ test margin-3.3 {a high state mirrors it: x always at VSS fails through s2 at th
     format %.2f [margin::sigma [margin::failure high $s1 $s2]]
 } -result 4.10
 
+test margin-3.6 {a high state whose x may rise above the sweep fails there} -body {
+    set s1 [list {} [samples 50.0 1.0 40] [samples 0.0 1.0 40]]
+    set s2 [list [samples 9.0 1.0 40] [samples 9.0 1.0 40] [samples 9.0 1.0 40]]
+    format %.3f [margin::failure high $s1 $s2]
+} -result 0.500
+
 test margin-3.4 {x half above a step: both bins add} -body {
     # P(x above step 1) is one half, so each bin holds one half
     set s1 [list {} [samples 0.0 1.0 40] [samples -50.0 1.0 40]]

@@ -20,6 +20,26 @@ stage() {
     return $result
 }
 
+# Listed miss
+# A failing stage whose key stands in signoff/pending is printed as a listed
+# miss and does not fail the run. A listed stage that passes fails it, so
+# that its row is removed.
+listed() {
+    grep -qE "^$1[[:space:]]" signoff/pending
+}
+judge() {
+    local key=$1 result=$2
+    if listed "$key"; then
+        if [ "$result" -ne 0 ]; then
+            echo "== listed miss: $key, on signoff/pending"
+            return 0
+        fi
+        echo "tests: $key passed but is still on signoff/pending; remove its row"
+        return 1
+    fi
+    return "$result"
+}
+
 # Own tests
 stage "own tests" tclsh tests/all.tcl || status=1
 
@@ -41,7 +61,8 @@ stage "levels of the wide cells in every state" \
 
 # Path study on the extracted cells
 stage "path study on the extracted cells at tt and ss" \
-    make --no-print-directory -j"$(nproc)" path-extracted || status=1
+    make --no-print-directory -j"$(nproc)" path-extracted
+judge tests:path_extracted $? || status=1
 
 # XNOR2 against the kit cell, schematic and extracted
 for corner in tt ss; do

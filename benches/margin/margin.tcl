@@ -6,6 +6,7 @@
 #   tclsh benches/margin/margin.tcl margin CANDIDATE CELL POINT FOLDER
 #   tclsh benches/margin/margin.tcl shift CANDIDATE CELL POINT STATE FOLDER
 #   tclsh benches/margin/margin.tcl levels CANDIDATE POINT FOLDER
+#   tclsh benches/margin/margin.tcl current CANDIDATE FOLDER
 #
 # A ratioed node passes when x rises far enough and the pull-down then beats
 # the pull-up. Neither level is close to normal, as x tips over steeply, but
@@ -46,9 +47,11 @@ namespace eval margin {
     # Required margins in sigma
     variable required {tt_85c_0v36 3.6 tt_85c_0v44 3.6 fs_85c_0v44 3.0 ff_85c_0v44 3.0}
 
-    # Samples of each state and steps of the x sweep
+    # Samples of each state, and steps of the x sweep up to half of VDD
     # A high level stands tens of sigma clear, so its states take fewer
-    # samples. Run time grows faster than the instance count.
+    # samples. Run time grows faster than the instance count. Past half of
+    # VDD the pull-up is off by many sigma, so the sweep stops there and
+    # spends its steps where x decides.
     variable samples {low 120 high 40}
     variable steps 16
 
@@ -136,9 +139,10 @@ proc margin::ratio {values} {
 
 # Failure probability of one state
 # s1 and s2 are lists over the sweep, each a list of sample values; s1 at
-# the first step (x at VSS for a low state) is not used. A low state fails
-# in the bin above x_k through s2 at x_k, a high state in the bin below x_k
-# through s2 at x_k.
+# the first step (x at VSS) is not used. A low state fails in the bin above
+# x_k through s2 at x_k, and above the sweep through s2 at its top, where
+# the pull-up is weakest. A high state fails in the bin below x_k through s2
+# at x_k, and always above the sweep.
 proc margin::failure {level s1 s2} {
     set count [llength $s2]
     if {[llength $s1] != $count || $count < 2} {
@@ -158,16 +162,17 @@ proc margin::failure {level s1 s2} {
             set probability [expr {$probability + $bin * [tail [lindex $m2 $k]]}]
         }
     } else {
-        # P(x at or below x_k): 0 under VSS, 1 at the last step
+        # P(x at or below x_k): 0 under VSS, then from s1, and x above the
+        # sweep counts as failing
         set below [list 0.0]
-        for {set k 1} {$k < $count - 1} {incr k} {
+        for {set k 1} {$k < $count} {incr k} {
             lappend below [expr {1.0 - [tail [ratio [lindex $s1 $k]]]}]
         }
-        lappend below 1.0
         for {set k 1} {$k < $count} {incr k} {
             set bin [expr {max([lindex $below $k] - [lindex $below $k-1], 0.0)}]
             set probability [expr {$probability + $bin * [tail [lindex $m2 $k]]}]
         }
+        set probability [expr {$probability + max(1.0 - [lindex $below end], 0.0)}]
     }
     return $probability
 }
@@ -201,8 +206,8 @@ proc margin::deck {candidate cellName pointName} {
     }
 
     # Sweep x and write the four currents of every instance
-    set top [format %.6f [expr {0.99 * $vdd}]]
-    set step [format %.6f [expr {0.99 * $vdd / $steps}]]
+    set top [format %.6f [expr {0.5 * $vdd}]]
+    set step [format %.6f [expr {0.5 * $vdd / $steps}]]
     lappend lines .control "set num_threads=1" "option abstol=1e-18" \
         "dc VSWEEP 0 $top $step"
     set vectors {}
@@ -469,6 +474,37 @@ proc margin::run_levels {candidate pointName folder} {
     ngspice::run $folder [dict create deck.sp $text]
 }
 
+# Standing current of a candidate's comparator
+# Eight slices into one reduction at tt, 0.40 V, 25 C, with operands equal
+# and with one bit different (bit 13). Writes currents.txt.
+proc margin::run_current {candidate folder} {
+    set sizes [candidate $candidate]
+    set lines [list "* standing current, $candidate" ".lib cornerMOSlv.lib mos_tt" ".temp 25" \
+        [cell acrl_eq4_1 [dict get $sizes acrl_eq4_1]] \
+        [cell acrl_nor8_1 [dict get $sizes acrl_nor8_1]] "VHI HI 0 0.40"]
+    set control [list .control "set num_threads=1" op "echo vdd 0.40 > currents.txt"]
+    foreach {state different} {equal -1 one_mismatch 13} {
+        lappend lines "V$state vdd_$state 0 0.40"
+        set outputs {}
+        for {set slice 0} {$slice < 8} {incr slice} {
+            # Hold every operand low but the different bit
+            set pins {}
+            foreach operand {A B} {
+                for {set bit 0} {$bit < 4} {incr bit} {
+                    set high [expr {$operand eq "A" && 4 * $slice + $bit == $different}]
+                    lappend pins [expr {$high ? "HI" : 0}]
+                }
+            }
+            lappend lines "X${state}_$slice [join $pins] neq_${state}_$slice vdd_$state 0 acrl_eq4_1"
+            lappend outputs neq_${state}_$slice
+        }
+        lappend lines "X${state}_r [join $outputs] match_$state vdd_$state 0 acrl_nor8_1"
+        lappend control "echo current $state \$&i(V$state) >> currents.txt"
+    }
+    lappend lines {*}$control .endc .end
+    ngspice::run $folder [dict create deck.sp [join $lines \n]\n]
+}
+
 # Level points: tt nominal and every corner at both ends of supply and
 # temperature, named as in the path study
 proc margin::levelPoint {name} {
@@ -505,6 +541,14 @@ proc margin::main {arguments} {
             puts [format "margin: beta %.2f sigma" \
                 [run_shift $candidate $cellName $pointName $label $folder]]
         }
+        current {
+            if {[llength $arguments] != 3} {
+                error "usage: margin.tcl current CANDIDATE FOLDER"
+            }
+            lassign $arguments - candidate folder
+            puts "margin: standing current of $candidate"
+            run_current $candidate $folder
+        }
         levels {
             if {[llength $arguments] != 4} {
                 error "usage: margin.tcl levels CANDIDATE POINT FOLDER"
@@ -514,7 +558,7 @@ proc margin::main {arguments} {
             run_levels $candidate $pointName $folder
         }
         default {
-            error "usage: margin.tcl margin|shift|levels ..."
+            error "usage: margin.tcl margin|shift|levels|current ..."
         }
     }
     puts [format "margin: %s took %.1f s" $command \

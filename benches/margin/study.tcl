@@ -135,7 +135,7 @@ proc study::xnor2_ratio {candidate corner} {
 # Supply current with one bit different, tt nominal
 proc study::current {candidate} {
     variable build
-    set file [file join $build $candidate op tt_nominal currents.txt]
+    set file [file join $build $candidate current currents.txt]
     if {[catch {open $file} channel]} {
         error "study: no $file"
     }

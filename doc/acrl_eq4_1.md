@@ -1,37 +1,37 @@
 # acrl_eq4_1
 
-`acrl_eq4_1` is a 4-bit equality slice in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `NE` is high when any bit pair differs. A static inverter buffers the ratioed node `Z`, so `NE` is a full-swing output and `Z` sees only a short local load. You feed eight of them to `acrl_nor8_1` to make a 32-bit comparator.
+`acrl_eq4_1` is a 4-bit equality slice in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `NEQ` is high when any bit pair differs. A static inverter buffers the ratioed node `Z`, so `NEQ` is a full-swing output and `Z` sees only a short local load. You feed eight of them to `acrl_nor8_1` to make a 32-bit comparator.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | `A0` to `A3`, `B0` to `B3` | input | operand bits, on Metal1 |
-| `NE` | output | `(A0 ^ B0) \| (A1 ^ B1) \| (A2 ^ B2) \| (A3 ^ B3)`, on Metal1 |
+| `NEQ` | output | `(A0 ^ B0) \| (A1 ^ B1) \| (A2 ^ B2) \| (A3 ^ B3)`, on Metal1 |
 | `VDD`, `VSS` | supply | Metal1 rails on the 3.78 um row, abutting |
 
 `Z` and `x` are labelled in the layout for the benches. They are not pins.
 
 ## Circuit
 
-Each bit has two static inverters for `A_N` and `B_N`, and two NMOS branches from `Z` to `VSS`, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Z`. A PMOS pre-drive of the same eight terms on the inverted inputs lifts the control node `x`. One PMOS pull-up feeds `Z` with its gate on `x`, and one minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`. This is the circuit of `acrl_xnor2_1` with four bits on one node.
+Each bit has two static inverters for `A_N` and `B_N`, and two NMOS branches from `Z` to `VSS`, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Z`, each in two fingers. A PMOS pre-drive of the same eight terms on the inverted inputs lifts the control node `x`. One PMOS pull-up feeds `Z` with its gate on `x`, and two minimum-length NMOS in series with their gates at `VDD` are the load that pulls `x` to `VSS`. This is the circuit of `acrl_xnor2_1` with four bits on one node.
 
-When every pair matches, `x` rests at `VSS`, the pull-up is fully on, `Z` is high and `NE` low. A mismatch turns on one branch and the pre-drive lifts `x`, so the pull-up weakens and `Z` falls.
+When every pair matches, `x` rests at `VSS`, the pull-up is fully on, `Z` is high and `NEQ` low. A mismatch turns on one branch and the pre-drive lifts `x`, so the pull-up weakens and `Z` falls.
 
 | Devices | Size (W/L, um) |
 |---|---|
 | Input inverters, eight | NMOS 0.30/0.13, PMOS 0.30/0.13 |
-| Pull-down, sixteen NMOS | 0.95/0.13 |
+| Pull-down, sixteen NMOS in two fingers each | 0.95/0.13 a finger |
 | Pre-drive, sixteen PMOS | 0.60/0.13 |
 | Pull-up PMOS | 0.50/0.13 |
-| Load, one NMOS | 0.40/0.13 |
+| Load, two NMOS in series | 0.60/0.13 |
 | Output inverter | NMOS 0.60/0.13, PMOS 0.60/0.13 |
 
-The schematic `cells/acrl_eq4_1/acrl_eq4_1.spice` is the only source of these sizes. They are the slice of the accepted point of *Path study*, without its gating, and with a load of 0.40 in place of 0.30. The wiring on `x` after extraction slowed its discharge through the study's load, and *Path study* (section The library's cells) gives the runs that set the new width.
+The schematic `cells/acrl_eq4_1/acrl_eq4_1.spice` is the only source of these sizes, and writes each finger as a device of its own. They are the accepted point of *Mismatch study*. The stacked load lifts `x` close to `VDD` in a mismatch, so a threshold shift of one device no longer tips `x` over, and the second finger lets the pull-down win at a lower `x` and at fs, where `x` hardly rises.
 
 ## Levels
 
-The levels bench takes every equal state and each single mismatch in each bit and sense, with the other pairs all at 00 or all at 11, and judges `Z`, `x` and `NE`. The stage "levels of the wide cells in every state" of `make test` runs all 256 states at sf, 0.36 V, -40 °C and at fs, 0.44 V, 85 °C, and finds the same worst level of every node.
+The levels bench takes every equal state and each single mismatch in each bit and sense, with the other pairs all at 00 or all at 11, and judges `Z`, `x` and `NEQ`. The stage "levels of the wide cells in every state" of `make test` runs all 256 states at sf, 0.36 V, -40 °C and at fs, 0.44 V, 85 °C, and finds the same worst level of every node.
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|

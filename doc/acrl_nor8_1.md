@@ -1,6 +1,6 @@
 # acrl_nor8_1
 
-`acrl_nor8_1` is an eight-input NOR in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `Y` is a ratioed node with no static buffer. In the comparator it takes the `NE` outputs of eight `acrl_eq4_1` and gives `EQ`.
+`acrl_nor8_1` is an eight-input NOR in the ACRL style, for a 0.36 V to 0.44 V supply. Its output `Y` is a ratioed node with no static buffer. In the comparator it takes the `NEQ` outputs of eight `acrl_eq4_1` and gives `MATCH`.
 
 ## Ports
 
@@ -14,7 +14,7 @@
 
 ## Circuit
 
-Each input drives one NMOS pull-down from `Y` to `VSS` and a static inverter. The inverter's output gates one PMOS of the pre-drive, from `VDD` to the control node `x`. The pull-up is a PMOS from `VDD` to `Y` with its gate on `x`, and one minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`.
+Each input drives one NMOS pull-down from `Y` to `VSS` and a static inverter. The inverter's output gates one PMOS of the pre-drive, from `VDD` to the control node `x`. The pull-up is a PMOS from `VDD` to `Y` with its gate on `x`, and two minimum-length NMOS in series with their gates at `VDD` are the load that pulls `x` to `VSS`.
 
 With every input low, `x` rests at `VSS`, the pull-up is fully on and `Y` is high. Any high input turns on its pull-down and lifts `x`, so the pull-up weakens and `Y` falls. The pre-drive is PMOS on the inverted inputs, the polarity that *Path study* chose. The cell keeps its own inverters, so its pins are those of a plain NOR.
 
@@ -24,9 +24,9 @@ With every input low, `x` rests at `VSS`, the pull-up is fully on and `Y` is hig
 | Pull-down, eight NMOS | 1.50/0.13, drawn as two fingers of 0.75 |
 | Pre-drive, eight PMOS | 0.60/0.13 |
 | Pull-up PMOS | 2.00/0.13, drawn as four fingers of 0.50 |
-| Load, one NMOS | 0.50/0.13 |
+| Load, two NMOS in series | 0.60/0.13 |
 
-The schematic `cells/acrl_nor8_1/acrl_nor8_1.spice` is the only source of these sizes. They are the reduction of *Path study*, with local inverters in place of the slices' `Z`, and with a load of 0.50 in place of 0.30. The wiring on `x` after extraction slowed its discharge through the study's load, and *Path study* (section The library's cells) gives the runs that set the new width.
+The schematic `cells/acrl_nor8_1/acrl_nor8_1.spice` is the only source of these sizes. The pull-down, pre-drive and pull-up are the reduction of *Path study*, with local inverters in place of the slices' `Z`. The load is the accepted point of *Mismatch study*. Stacked, it lifts `x` close to `VDD` when an input is high, so a threshold shift of one device no longer tips `x` over.
 
 ## Levels
 
@@ -56,7 +56,7 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 | Wiring capacitance after extraction | 23.17 fF in all, 6.73 fF on `Y`, 6.20 fF on `x` |
 | Layers | devices, Metal1, and three Metal2 hops on `x`, each 1.26 um |
 
-The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load stands alone at the left end, as it is wider than the inverter NMOS. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Each input pin widens upward to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad. Over an even input's landing `x` rises 0.035 um, and over an odd input's it hops on Metal2, as the inverter's jumper contact beside it leaves no room to rise. So the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (45 devices, 11 ports), extraction, LEF, originality and both level rows.
+The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load's two devices stand in one chain at the left end, as they are wider than the inverter NMOS, with one poly bar joining their gates to `VDD`. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Each input pin widens upward to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad. Over an even input's landing `x` rises 0.035 um, and over an odd input's it hops on Metal2, as the inverter's jumper contact beside it leaves no room to rise. So the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (46 devices, 11 ports), extraction, LEF, originality and the four level rows, plain and under mismatch.
 
 ## Known limits
 

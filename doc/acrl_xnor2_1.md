@@ -12,7 +12,7 @@
 
 ## Circuit
 
-Two static inverters make `A_N` and `B_N`. The pull-down has two NMOS branches, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Y`. One PMOS pull-up feeds `Y` with its gate on the control node `x`. The pre-drive is two PMOS branches from `VDD` to `x` that conduct for the same terms, `A_N`·`B` for `A & !B` and `B_N`·`A` for `B & !A`. One minimum-length NMOS with its gate at `VDD` is the load that pulls `x` to `VSS`.
+Two static inverters make `A_N` and `B_N`. The pull-down has two NMOS branches, `A`·`B_N` and `B`·`A_N`, with `A` and `B` next to `Y`. One PMOS pull-up feeds `Y` with its gate on the control node `x`. The pre-drive is two PMOS branches from `VDD` to `x` that conduct for the same terms, `A_N`·`B` for `A & !B` and `B_N`·`A` for `B & !A`. Two minimum-length NMOS in series with their gates at `VDD` are the load that pulls `x` to `VSS`.
 
 When `A` equals `B`, `x` rests at `VSS` and the pull-up is fully on. When they differ, the pre-drive lifts `x`, the pull-up weakens, and the pull-down wins. At fs and hot the slow PMOS pre-drive hardly lifts `x`, and the cell then works as a plain ratioed gate whose pull-down is strong enough on its own.
 
@@ -20,11 +20,11 @@ When `A` equals `B`, `x` rests at `VSS` and the pull-up is fully on. When they d
 |---|---|
 | Input inverters | NMOS 0.60/0.13, PMOS 0.60/0.13 |
 | Pull-down, four NMOS | 0.95/0.13 |
-| Pull-up PMOS | 0.70/0.13 |
+| Pull-up PMOS | 0.50/0.13 |
 | Pre-drive, four PMOS | 0.60/0.13 |
-| Load, one NMOS | 0.30/0.13 |
+| Load, two NMOS in series | 0.40/0.13 |
 
-The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of these sizes. The pre-drive, load and pull-up follow the style that *Path study* chose for the comparator. The input inverters and the pull-up are wider than the study's slice, because this cell drives its own output load and its slowest arcs start at an inverter.
+The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of these sizes. They are the accepted point of *Mismatch study*. The stacked load lifts `x` close to `VDD` in a mismatch, so a threshold shift of one device no longer tips `x` over, and the narrower pull-up keeps the plain ratio at fs, where `x` hardly rises. The input inverters are wider than the slice's, because this cell's slowest arcs start at an inverter.
 
 ## Levels
 

@@ -35,7 +35,7 @@ A table deck holds one instance of the cell for each load of the table and candi
 | Load index | 1/16, 1/8, 1/4, 1/2 and 1 of the top load |
 | Units | ns, pF, pJ, pW |
 
-The top slew and load come from the timed run at ss. There each cell drives one `sg13g2_dfrbpq_1` D input and 10 fF of wire, the plan's load on `EQ` and the largest that a cell of the comparator drives. The slowest output slew of any cell becomes the top slew, and the charge into the load over the swing gives the top load, each rounded up to two digits. The same indices serve both corners, so a tt table also covers the slow edges that an ss-sized block sees.
+The top slew and load come from the timed run at ss. There each cell drives one `sg13g2_dfrbpq_1` D input and 10 fF of wire, the plan's load on `MATCH` and the largest that a cell of the comparator drives. The slowest output slew of any cell becomes the top slew, and the charge into the load over the swing gives the top load, each rounded up to two digits. The same indices serve both corners, so a tt table also covers the slow edges that an ss-sized block sees.
 
 Each corner's window is four times the slowest edge of its own timed run, after the input ramp. A measure that finds no crossing, or an output that does not end within 10% of its rail, stops the characteriser with the cell, arc and corner named.
 
@@ -45,7 +45,7 @@ An input that passes an edge in one sense only gets one unate arc. A binate inpu
 
 A slice input's `when` allows eight side states, the other three pairs each at 00 or 11. The side-state search runs all of them at two table points, the middle slew with the top load and the top slew with the middle load, rising and falling. The slowest state by delay and the slowest by slew at each point are the edge's candidates, and each table entry takes the greatest delay and the greatest slew of the candidates, with the energy of the slowest. The search writes the candidates to `build/char/CORNER/side_states.txt`.
 
-Two points are needed because the order of the side states turns over. At tt, with a fast ramp and a large load, the falling `NE` is slowest with the other pairs at 11, and with a slow ramp and a small load it is slowest with them at 00, by up to 23% in slew. A search at the first point alone left three slews of `acrl_eq4_1` out of the arc limit in `tests/char_checks.test`.
+Two points are needed because the order of the side states turns over. At tt, with a fast ramp and a large load, the falling `NEQ` is slowest with the other pairs at 11, and with a slow ramp and a small load it is slowest with them at 00, by up to 23% in slew. A search at the first point alone left three slews of `acrl_eq4_1` out of the arc limit in `tests/char_checks.test`.
 
 ## Power and capacitance
 
@@ -70,7 +70,7 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 | `tests/char_models.test` | each Verilog model against its function file in every input state |
 | `signoff run signoff/acrl.toml` | `logic`, `liberty` and `arcs` of every cell, with fresh ngspice runs |
 
-`signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`, whose output pin `NE` its decks probe as `v(ne)`, which ngspice reads as an operator. `signoff/pending` holds both rows, and the first two tests above stand in.
+`signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`, whose output pin `NEQ` its decks probe as `v(ne)`, which ngspice reads as an operator. `signoff/pending` holds both rows, and the first two tests above stand in.
 
 ## Kit reference
 

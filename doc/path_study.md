@@ -1,6 +1,6 @@
 # Path study
 
-This study sizes the cells of the 32-bit comparator `EQ = EN & (A == B)` against the same comparator in kit cells. You use it to see which ACRL style and sizes meet the levels at every corner and the delay ratio of *ACRL equality macro for SG13G2* (section Specification rows), and what each costs in standing current. It runs both whole comparators at transistor level, on schematics, and the comparator of the library's cells `acrl_eq4_1` and `acrl_nor8_1` also on their extracted netlists (section The library's cells).
+This study sizes the cells of the 32-bit comparator `MATCH = EN & (A == B)` against the same comparator in kit cells. You use it to see which ACRL style and sizes meet the levels at every corner and the delay ratio of *ACRL equality macro for SG13G2* (section Specification rows), and what each costs in standing current. It runs both whole comparators at transistor level, on schematics, and the comparator of the library's cells `acrl_eq4_1` and `acrl_nor8_1` also on their extracted netlists (section The library's cells).
 
 ## The two designs
 
@@ -13,11 +13,11 @@ The ACRL cells are those of the plan's cell table.
 
 | Cell | What it holds |
 |---|---|
-| Slice | local inverters on all eight inputs, ACRL node `Z` with eight two-high NMOS pull-down branches, a PMOS pre-drive of the same eight terms on the inverted inputs, a pull-up on `x`, a load from `x` to `VSS`, and a static inverter that gives `NE` |
-| Reduction | one NMOS pull-down on each `NE`, a PMOS pre-drive on each slice's `Z` or on a local `NE_N` inverter, a pull-up and load. Its output is `EQ`. |
+| Slice | local inverters on all eight inputs, ACRL node `Z` with eight two-high NMOS pull-down branches, a PMOS pre-drive of the same eight terms on the inverted inputs, a pull-up on `x`, a load from `x` to `VSS`, and a static inverter that gives `NEQ` |
+| Reduction | one NMOS pull-down on each `NEQ`, a PMOS pre-drive on each slice's `Z` or on a local `NEQ_N` inverter, a pull-up and load. Its output is `MATCH`. |
 | Pull-up control | one inverter from `EN` to `PC_N`, and one from `PC_N` to `PC` |
 
-A gated design puts a PMOS header on `PC_N` in series with every pull-up and every pre-drive, and an NMOS clamp on `PC_N` at each ACRL node, so `EQ` reads low and no ratioed current flows while `EN` is low. An ungated design takes `EN` as a ninth input of the reduction.
+A gated design puts a PMOS header on `PC_N` in series with every pull-up and every pre-drive, and an NMOS clamp on `PC_N` at each ACRL node, so `MATCH` reads low and no ratioed current flows while `EN` is low. An ungated design takes `EN` as a ninth input of the reduction.
 
 ## Bench
 
@@ -26,15 +26,15 @@ A gated design puts a PMOS header on `PC_N` in series with every pull-up and eve
 | Item | Setting |
 |---|---|
 | Drive | a kit `sg13g2_inv_1` from an ideal source on every input, on a supply that is not measured |
-| Load on `EQ` | one `sg13g2_dfrbpq_1` D input, clock still, on the unmeasured supply, plus 10 fF |
+| Load on `MATCH` | one `sg13g2_dfrbpq_1` D input, clock still, on the unmeasured supply, plus 10 fF |
 | Events, `EN` high | from all-0 and from all-1 operands, each single-bit mismatch in each sense and back, for bits 0 to 3, one bit of every other slice (5, 10, 15, 16, 21, 26, 31), and bits 7 and 25 |
 | Events on `EN` | `EN` falls and rises on equal operands, from all-0 and all-1 |
-| Delay | 50% of the input pin to 50% of `EQ`, both edges, worst over all events |
+| Delay | 50% of the input pin to 50% of `MATCH`, both edges, worst over all events |
 | Ratio | the ACRL design's worst edge, data or `EN`, over the kit design's worst edge at the same corner |
 | Delay corners | tt 0.40 V 25 °C, ss 0.36 V -40 °C, tt 0.30 V 25 °C |
 | Levels and currents | `.op` of one comparator for each state class, on its own supply with its inputs tied to the rails, at the 20 points of the levels rows and at tt 0.40 V 25 °C |
 
-A run over all 32 bits of the kit design at tt and at ss found bits 1, 2 and 7 slowest at both corners, then 25 and 0, so the event list holds them all. That run used the earlier transient options of the sweep. Every event must see `EQ` settle within 10% of its rail before the next event, or the run fails. `EN` rising on a mismatch is run too, and its `EQ` peak is printed.
+A run over all 32 bits of the kit design at tt and at ss found bits 1, 2 and 7 slowest at both corners, then 25 and 0, so the event list holds them all. That run used the earlier transient options of the sweep. Every event must see `MATCH` settle within 10% of its rail before the next event, or the run fails. `EN` rising on a mismatch is run too, and its `MATCH` peak is printed.
 
 The state classes put every slice in each of its 16 equal states, and in a single mismatch at each position, in each sense, with the other pairs held at 0 and at 1. The reduction sees no, one and every input high, and `EN` low meets equal and all-different operands.
 
@@ -53,17 +53,17 @@ Every PMOS candidate shares these sizes (W/L in um, lengths 0.13 unless given).
 | Pull-up | 0.50 | 2.00 |
 | Headers, pull-up and pre-drive | 1.00 and 1.20 | 3.00 and 1.20 |
 | Clamp | 0.15 | 0.60 |
-| Output inverter | NMOS 0.60, PMOS 0.60 | none, `EQ` is the ACRL node |
+| Output inverter | NMOS 0.60, PMOS 0.60 | none, `MATCH` is the ACRL node |
 
 The control's `PC_N` inverter is 2.00/2.00. An exploratory sweep before the study, whose scripts are not kept, ran bits 1 and 2 at ss and a few level points. It showed the `EN` edges as the worst with a 0.60 control inverter and a 1.00 reduction pull-up, so both were widened.
 
 | Candidate | Change |
 |---|---|
-| `nmos_predrive` | the first cell's style: NMOS pre-drive 0.95 from `VDD` on the true inputs, load of four 0.15/0.13 NMOS in series, pull-up 0.15/4 in both cells. Its event period is four times the others', or its `EQ` does not settle at tt. |
-| `pmos_load1` | the shared sizes, reduction pre-drive on local `NE_N` inverters |
+| `nmos_predrive` | the first cell's style: NMOS pre-drive 0.95 from `VDD` on the true inputs, load of four 0.15/0.13 NMOS in series, pull-up 0.15/4 in both cells. Its event period is four times the others', or its `MATCH` does not settle at tt. |
+| `pmos_load1` | the shared sizes, reduction pre-drive on local `NEQ_N` inverters |
 | `pmos_load2`, `pmos_load3` | a load of two or three 0.30/0.13 NMOS in series |
 | `pmos_load1_small_pullup` | pull-ups of 0.30 (slice) and 1.00 (reduction, with a 2.00 header) |
-| `pmos_load1_z_feed` | the reduction's pre-drive gates on each slice's `Z`, with no `NE_N` inverters |
+| `pmos_load1_z_feed` | the reduction's pre-drive gates on each slice's `Z`, with no `NEQ_N` inverters |
 
 ## Results
 
@@ -73,9 +73,9 @@ The accepted point is `pmos_load1_z_feed`, gated. It meets the levels at all 20 
 
 | Corner | Kit worst edge | ACRL worst edge | Ratio |
 |---|---|---|---|
-| tt, 0.40 V | 191.2 ns, `EQ` rising after A2 returns from all-1 | 87.3 ns, `EQ` rising after `EN` | 0.457 |
-| ss, 0.36 V, -40 °C | 49.87 us, the same event | 24.02 us, `EQ` rising after B31 returns from all-0 | 0.482 |
-| tt, 0.30 V | 2.056 us, the same event | 972 ns, `EQ` rising after `EN` | 0.473 |
+| tt, 0.40 V | 191.2 ns, `MATCH` rising after A2 returns from all-1 | 87.3 ns, `MATCH` rising after `EN` | 0.457 |
+| ss, 0.36 V, -40 °C | 49.87 us, the same event | 24.02 us, `MATCH` rising after B31 returns from all-0 | 0.482 |
+| tt, 0.30 V | 2.056 us, the same event | 972 ns, `MATCH` rising after `EN` | 0.473 |
 
 | Figure of the accepted point | Value | Where |
 |---|---|---|
@@ -85,7 +85,7 @@ The accepted point is `pmos_load1_z_feed`, gated. It meets the levels at all 20 
 | Current with one bit different, tt | 213 nA | kit 2.13 nA |
 | Current with every bit different, tt | 1.11 uA | kit 1.71 nA |
 | Current with `EN` low, ff_hot | 62.1 nA equal, 86.7 nA all different | kit 211 nA and 171 nA |
-| `EQ` peak as `EN` rises on a mismatch | 0.68% of VDD at tt, 0.39% at ss | |
+| `MATCH` peak as `EN` rises on a mismatch | 0.68% of VDD at tt, 0.39% at ss | |
 | Devices | 465 | |
 
 Of the other candidates, `pmos_load1` and `pmos_load1_small_pullup` are accepted too, at ratios of 0.668 and 0.851 at tt and 0.719 and 0.951 at ss. Loads of two and three in series raise `x` higher in a mismatch and cut the standing current by 2.3 and 3.6 times, but discharge `x` too slowly, and both miss the ratio at ss (1.343 and 1.947). The first style is 5.5 times slower than the kit at tt and 2.9 times at ss, and its reduction loses its high level at fs, 0.36 V, 85 °C (83.6%).
@@ -101,17 +101,17 @@ These runs reproduce the plan's probes. The plan's probe, ungated with `Z` fed t
 
 ## The library's cells
 
-`acrl_eq4_1` and `acrl_nor8_1` are the plain cells of the comparator, with no `EN`. Eight slices feed the reduction, whose `Y` is `EQ`, and `EN` stays high. The ratio is then the worst data edge over the kit comparator's worst data edge, and `benches/path/path_post.tcl` says so in its report. The `EN` edges wait for the gated cells.
+`acrl_eq4_1` and `acrl_nor8_1` are the plain cells of the comparator, with no `EN`. Eight slices feed the reduction, whose `Y` is `MATCH`, and `EN` stays high. The ratio is then the worst data edge over the kit comparator's worst data edge, and `benches/path/path_post.tcl` says so in its report. The `EN` edges wait for the gated cells.
 
 Both designs run twice. On schematics the cells' comparator meets the kit comparator of the study. After extraction each cell comes from `signoff extract`, and so does each of the ten kit cells of `kit_eq32`, whose extracted netlists stand for the kit's own inside `kit_eq32` only. Neither design carries wiring between cells.
 
 | Corner | Kit worst edge, schematic | Cells, schematic | Ratio | Kit worst edge, extracted | Cells, extracted | Ratio |
 |---|---|---|---|---|---|---|
-| tt, 0.40 V | 191.2 ns | 91.15 ns, `EQ` falling after A16 leaves all-1 | 0.477 | 178.5 ns | 107.5 ns, `EQ` falling after A25 leaves all-1 | 0.602 |
-| ss, 0.36 V, -40 °C | 49.87 us | 23.68 us, `EQ` falling after A31 leaves all-1 | 0.475 | 46.99 us | 33.06 us, `EQ` rising after B16 returns to all-0 | 0.704 |
-| tt, 0.30 V | 2.056 us | 932 ns, `EQ` falling after A5 leaves all-1 | 0.453 | 1.895 us | 1.270 us, `EQ` rising after A16 returns to all-0 | 0.670 |
+| tt, 0.40 V | 191.2 ns | 91.15 ns, `MATCH` falling after A16 leaves all-1 | 0.477 | 178.5 ns | 107.5 ns, `MATCH` falling after A25 leaves all-1 | 0.602 |
+| ss, 0.36 V, -40 °C | 49.87 us | 23.68 us, `MATCH` falling after A31 leaves all-1 | 0.475 | 46.99 us | 33.06 us, `MATCH` rising after B16 returns to all-0 | 0.704 |
+| tt, 0.30 V | 2.056 us | 932 ns, `MATCH` falling after A5 leaves all-1 | 0.453 | 1.895 us | 1.270 us, `MATCH` rising after A16 returns to all-0 | 0.670 |
 
-Every kit worst edge is `EQ` rising after A2 returns to all-1. These figures come from the `make path-cells` run of 2026-12-23, before the wide cells gained their pin landings (*Tag match block*, section Pin access). With the landings, the CI run of 2026-12-23 at commit d342689 reads 0.603 (tt) and 0.703 (ss) after extraction.
+Every kit worst edge is `MATCH` rising after A2 returns to all-1. These figures come from the `make path-cells` run of 2026-12-23, before the wide cells gained their pin landings (*Tag match block*, section Pin access). With the landings, the CI run of 2026-12-23 at commit d342689 reads 0.603 (tt) and 0.703 (ss) after extraction.
 
 The cells' loads are wider than the study's, 0.40 in the slice and 0.50 in the reduction against 0.30. With the study's 0.30 in both cells, earlier runs of the same designs on 2026-12-23 read 0.495, 0.671 and 0.560 on schematics but 0.809, 1.101 and 0.889 after extraction, so the extracted comparator missed the ratio at ss. The wiring on `x`, about 6.5 fF in each cell, is several times the gate load that the schematic carries there, and the weak load discharged it too slowly when a mismatch cleared. An exploratory sweep then changed only the load's width in the extracted netlists, with scripts outside the repository that are not kept. It read 0.767 at ss with 0.40 in both cells, 0.663 with 0.45 and 0.701 with 0.40 in the slice and 0.50 in the reduction. A wider slice load lets the pull-up fight the pull-down harder at ff, 0.44 V, 85 °C. The slice's worst low level over the 20 level points was 3.86% of VDD with 0.30 (at fs, 0.44 V, 85 °C), and 5.42% with 0.40, 8.00% with 0.45 and 10.44% with 0.50, each at ff hot. The reduction's pull-downs are six times its pull-up, and its worst low level stayed under 5% with a load of 0.60. The slice therefore takes 0.40 and the reduction 0.50.
 
@@ -130,4 +130,4 @@ The cells' loads are wider than the study's, 0.40 in the slice and 0.50 in the r
 
 ## Not simulated
 
-The candidates' figures are schematic. Their cells carry no diffusion areas and no wiring, while the kit design's cells carry their diffusion areas but no wiring either. Only the library's cells and the kit comparator run extracted, and no run carries the wiring between cells. There is no mismatch, and the levels use state classes rather than every state. Energy per compare is not measured here. The delay of `EN` rising is timed only from equal operands, and the `EQ` peak on a mismatch only at tt, ss and tt 0.30 V.
+The candidates' figures are schematic. Their cells carry no diffusion areas and no wiring, while the kit design's cells carry their diffusion areas but no wiring either. Only the library's cells and the kit comparator run extracted, and no run carries the wiring between cells. There is no mismatch, and the levels use state classes rather than every state. Energy per compare is not measured here. The delay of `EN` rising is timed only from equal operands, and the `MATCH` peak on a mismatch only at tt, ss and tt 0.30 V.
