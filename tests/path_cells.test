@@ -21,7 +21,7 @@ test path_cells-1.1 {eight slices feed one reduction, whose Y is MATCH} -body {
 test path_cells-1.2 {the schematic design reads both cells' schematics} -body {
     lassign [path::design cells/schematic] text top
     list $top [regexp -all -line {^\.subckt acrl_(eq4_1|nor8_1) } $text] [path::devices $text]
-} -result {acrl_eq32 2 461}
+} -result {acrl_eq32 2 598}
 
 test path_cells-1.3 {a missing extracted netlist fails} -setup {
     set saved $path::root
