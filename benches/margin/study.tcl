@@ -6,11 +6,11 @@
 #   tclsh benches/margin/study.tcl cells CANDIDATE FOLDER
 #   tclsh benches/margin/study.tcl tables OUTPUT.md
 #
-# A candidate is accepted when every level-setting state has the margin of
-# its point, every node meets the levels at all 20 level points, and the
-# comparator's worst MATCH edge is at most the kit comparator's at tt and
-# ss. The ratio on schematics only screens a candidate: the extracted ratio
-# of the drawn cells decides, in make test.
+# A candidate passes the screen when every level-setting state has the
+# margin of its point, every node meets the levels at all 20 level points,
+# and the comparator's worst MATCH edge on schematics is at most the kit
+# comparator's at tt and ss. It is accepted only when the drawn cells' ratio
+# after extraction holds too, which make path-extracted measures.
 
 set study_dir [file dirname [file normalize [info script]]]
 source [file join $study_dir margin.tcl]
@@ -229,7 +229,7 @@ proc study::tables {} {
     # Nominal figures
     lappend lines "" "## Levels, delay, current and area" "" \
         "Levels are the worst over the 20 level points and tt nominal, on schematics. Path ratios are the comparator's worst MATCH edge over the kit comparator's, both on schematics. The XNOR2 ratio is the worst arc of `acrl_xnor2_1` over that of `sg13g2_xnor2_1`, on schematics. The current is the comparator's supply current at tt, 0.40 V, 25 °C with one bit different. Gate area is the sum of W L of the three cells." "" \
-        "| Candidate | Worst low, % of VDD | Worst high, % of VDD | Ratio tt | Ratio ss | Ratio tt 0.30 V | XNOR2 tt | XNOR2 ss | Current, nA | Gate area, um2 | Accepted |" \
+        "| Candidate | Worst low, % of VDD | Worst high, % of VDD | Ratio tt | Ratio ss | Ratio tt 0.30 V | XNOR2 tt | XNOR2 ss | Current, nA | Gate area, um2 | Passes the screen |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {candidate row} $rows {
         dict with row {}

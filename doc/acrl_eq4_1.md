@@ -44,23 +44,23 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 
 `make lib` characterises the cell at tt and ss, and *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF, from the run of 2026-12-23, beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At tt the slowest state by delay has the other pairs at 11, and the slowest falling slew at a slow ramp has them at 00.
 
-`signoff` cannot run its `logic` and `arcs` checks on this cell, as its decks probe the output as `v(ne)`, which ngspice reads as an operator. `signoff/pending` lists both, and a second simulation of every `when` arc at tt and ss stands in (*Characterisation*, section Checks).
+`signoff` runs its `logic` and `arcs` checks on this cell. The output was named `NE` until 2026-12-23, which ngspice's control language reads as an operator, so those decks failed. A second simulation of every `when` arc at tt and ss also checks it (*Characterisation*, section Checks).
 
 ## Layout
 
 | Item | Value |
 |---|---|
-| Size | 40 sites, 19.20 × 3.78 um, 72.58 um² |
+| Size | 57 sites, 27.36 × 3.78 um, 103.42 um² |
 | Kit equivalent, four `sg13g2_xnor2_1` and one `sg13g2_nand4_1` | 68.95 um² |
-| Wiring capacitance after extraction | 27.26 fF in all, 7.13 fF on `Z`, 6.93 fF on `x` |
-| Layers | devices, Metal1, and five short Metal2 pieces on `x`, the longest 1.69 um |
+| Wiring capacitance after extraction | 37.67 fF in all, 12.48 fF on `Z`, 8.16 fF on `x` |
+| Layers | devices, Metal1, and short Metal2 straps on `x`, the longest about 2.3 um |
 
-The kit equivalent is what Yosys and ABC map `NE = \|(A ^ B)` to with the kit's typical Liberty. Each bit is the pull-down of `acrl_xnor2_1` under its pre-drive, with the B inverter on its left and the A inverter on its right, and the output inverter closes the row on the left. `Z` runs the whole row on the low track of the channel. `x` runs on Metal1 between the bits and crosses each bit on one short Metal2 piece, so the router keeps most vertical Metal2 tracks over the cell. Each `A` pin widens over its column to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad, and the `B` wire above it rises 0.035 um and runs on as `B`'s own landing, so the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (52 devices, 11 ports), extraction, LEF, originality and both level rows.
+The kit equivalent is what Yosys and ABC map `NEQ = \|(A ^ B)` to with the kit's typical Liberty. Each branch is one chain of its two fingers, with the operand gates at the ends beside `Z` and the inverted gates in the middle around a shared `VSS` contact. The B branch of one bit and the A branch of the next share a `Z` contact, and each bit's two inverters stand between its A and B branches. The four pre-drive PMOS of a pair of branches stand over their shared `Z` contact, on the gate columns of the fingers beside it. The other finger's operand gate reaches its input on Metal1, and its inverted gate joins its twin in a poly bar under the `VSS` contact. The output inverter and the two load devices share one chain at the left end. `Z` runs on the low track, the inputs on the middle track and `x` on the high track, crossing each pair of inverters on one Metal2 strap. Every input has a landing of the router's Via1 pad, so the router reaches every pin in every orientation (*Tag match block*, section Pin access). The sign-off checks of the cell alone on 2026-12-23 passed DRC, abutment in every pair and flip, LVS (69 devices, 11 ports), extraction, LEF, originality, the two level rows and the two mismatch rows.
 
 ## Known limits
 
-- `signoff` signs off neither its Liberty nor its model, for the reason above.
+- It is 1.42 times the area of the cell before the mismatch resize, as each pull-down has two fingers.
+- With `acrl_nor8_1` it is slower than the kit comparator after extraction (*Mismatch study*, section What limits it).
 - A mismatch draws a standing ratioed current, which a static kit cell does not.
 - `x` runs beside `Z`, `A` and `B` between bits, and about 4 fF of its capacitance is coupling to them.
-- The low level at ff hot is the cell's tightest row. A wider load or pull-up would raise it quickly.
 - Four instances route in the tag match block beside kit cells (*Tag match block*).

@@ -51,9 +51,9 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 
 | Item | Value |
 |---|---|
-| Size | 38 sites, 18.24 × 3.78 um, 68.95 um² |
+| Size | 39 sites, 18.72 × 3.78 um, 70.76 um² |
 | Kit equivalent, two `sg13g2_nor4_1` and one `sg13g2_and2_1` | 30.84 um² |
-| Wiring capacitance after extraction | 23.17 fF in all, 6.73 fF on `Y`, 6.20 fF on `x` |
+| Wiring capacitance after extraction | 23.44 fF in all |
 | Layers | devices, Metal1, and three Metal2 hops on `x`, each 1.26 um |
 
 The kit equivalent is what Yosys and ABC map `Y = ~\|A` to with the kit's typical Liberty. The load's two devices stand in one chain at the left end, as they are wider than the inverter NMOS, with one poly bar joining their gates to `VDD`. The pull-down fingers stand in four groups of two inputs, with the inverters in pairs between the groups. Above each group stand its two pre-drives and one pull-up finger. A poly bar under the NMOS row joins each input's inverter gate to its two pull-down fingers, and each inverter output crosses the channel on a poly jumper. `Y` runs on the low track and `x` on the high track, passing under each pull-up's `Y` riser in poly through the pull-up gate. Each input pin widens upward to a landing of 0.29 × 0.21 um, the size of the router's Via1 pad. Over an even input's landing `x` rises 0.035 um, and over an odd input's it hops on Metal2, as the inverter's jumper contact beside it leaves no room to rise. So the router reaches every pin in every orientation (*Tag match block*, section Pin access). Sign-off passed DRC, abutment in every pair and flip, LVS (46 devices, 11 ports), extraction, LEF, originality and the four level rows, plain and under mismatch.

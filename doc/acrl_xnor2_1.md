@@ -60,12 +60,12 @@ These figures come from the runs of 2026-12-22 that left `build/xnor2_delay/`.
 
 | Item | Value |
 |---|---|
-| Size | 11 sites, 5.28 × 3.78 um, 19.96 um² |
+| Size | 12 sites, 5.76 × 3.78 um, 21.77 um² |
 | Kit `sg13g2_xnor2_1` | 8 sites, 3.84 × 3.78 um, 14.52 um² |
-| Wiring capacitance after extraction | 6.73 fF |
+| Wiring capacitance after extraction | 6.91 fF |
 | Layers | devices, Metal1, and two short Metal2 straps on `B_N` and `x` |
 
-The recipe lays three chains of shared diffusion in each row through `row::chain`, one chain for each device width, with the inverters, the pull-down under the pre-drive, and the load under the pull-up. Each NMOS and PMOS pair in a column shares its poly gate. Sign-off passed DRC, abutment in every pair and flip with kit cells, LVS (14 devices, 5 ports), extraction, LEF, originality and both level rows. The cell is 1.4 times the kit cell's area.
+The recipe lays three chains of shared diffusion in each row through `row::chain`, one chain for each device width, with the inverters, the pull-down under the pre-drive, and the two load devices under the pull-up, whose `VDD` contact sits over the load's middle node. Each NMOS and PMOS pair in a column shares its poly gate. Sign-off passed DRC, abutment in every pair and flip with kit cells, LVS (15 devices, 5 ports), extraction, LEF, originality, the two level rows and the two mismatch rows. The cell is 1.5 times the kit cell's area.
 
 ## Known limits
 

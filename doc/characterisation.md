@@ -70,7 +70,7 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 | `tests/char_models.test` | each Verilog model against its function file in every input state |
 | `signoff run signoff/acrl.toml` | `logic`, `liberty` and `arcs` of every cell, with fresh ngspice runs |
 
-`signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`, whose output pin `NEQ` its decks probe as `v(ne)`, which ngspice reads as an operator. `signoff/pending` holds both rows, and the first two tests above stand in.
+`signoff` runs `logic` and `arcs` on `acrl_eq4_1` since its output became `NEQ`. Under its old name `NE` its decks probed `v(ne)`, which ngspice reads as an operator, and the first two tests above stood in.
 
 ## Kit reference
 
@@ -78,21 +78,19 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 
 ## Time
 
-The run of `make lib` on 2026-12-23, on two workers, took these times.
+The run of `make lib` in the clean-clone CI run of the cells sized for mismatch, on 2026-12-23, on two workers, took these times.
 
 | Part | Time |
 |---|---|
-| Timed runs, both corners | 15 s |
-| tt | 573 s |
-| ss | 350 s |
-| Three cells in all | 938 s |
-| Ten cells, projected | 3125 s |
+| tt | 657 s |
+| ss | 569 s |
+| Three cells in all | 1239 s |
+| Ten cells, projected | 4129 s |
 
-The plan gives the leaf Liberty of two corners 12 minutes of CI. The three central cells already take 15.6 minutes, and ten cells would take about 52, so `signoff/pending` lists the stage as `plan:char_stage_time`. Most of the time goes to the table decks of `acrl_eq4_1`, sixteen arcs with up to two side states and five loads each, and at tt to the slowest ramps, which hold the run for 9 us while the cell's edges take nanoseconds.
+The plan gives the leaf Liberty of ten cells and the flip-flop at two corners 10 minutes of CI. The three central cells already take 20.7 minutes, so `signoff/pending` lists the stage as `plan:char_stage_time`. Most of the time goes to the table decks of `acrl_eq4_1`, whose extracted netlist has grown to 69 devices, sixteen arcs with up to two side states and five loads each, and at tt to the slowest ramps, which hold the run for microseconds while the cell's edges take nanoseconds.
 
 ## Known limits
 
-- `signoff` cannot run `logic` or `arcs` on `acrl_eq4_1`. The tests above stand in for them, and its pin capacitance, leakage and energy are not simulated a second time.
 - The hand sum of off-currents gives the leakage with both inputs low at tt within 3%, but only half of it at ss, where gate tunnelling of the on devices, which no off-current holds, is the rest. `tests/char_checks.test` prints the case, and `signoff/pending` lists it as `review:leakage_hand_ss`.
 - The Verilog models carry the tt delays only.
 - The netlists carry wiring capacitance and no wire resistance.

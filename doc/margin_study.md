@@ -56,8 +56,27 @@ Widths are in um, every device is 0.13 um long, and "2 × 0.60" is two devices i
 
 ## Result
 
-RESULT
+`stacked_wide` is the only candidate that passes the screen, and the cells are drawn at it. It needs both levers of the plan. Wider pull-downs alone leave `x` tipping over at tt (2.2σ in the slice), and stacked loads alone leave `acrl_xnor2_1` short at fs (2.6σ), where `x` hardly rises and the plain ratio decides. The narrower pull-up of `acrl_xnor2_1` and the slice's second finger close that gap, and the slice's wider stacked load buys back delay.
+
+| Figure | Today | `stacked_wide` |
+|---|---|---|
+| Worst margin, tt, 85 °C | 0.86σ (`acrl_eq4_1`, 0.44 V) | 3.84σ (`acrl_xnor2_1`, 0.44 V) |
+| Worst margin, fs and ff, 85 °C, 0.44 V | 0.56σ (`acrl_eq4_1`, ff) | 3.47σ (`acrl_xnor2_1`, fs) |
+| Drawn size, `acrl_xnor2_1`, `acrl_eq4_1`, `acrl_nor8_1` | 11, 40 and 38 sites | 12, 57 and 39 sites |
+| Comparator current with one bit different, tt | 319 nA | 193 nA |
+| Comparator delay over the kit comparator, schematics, tt and ss | 0.477 and 0.475 | 0.672 and 0.708 |
+| The same after extraction, tt and ss | 0.603 and 0.703 | 1.063 and 1.138 |
+
+The margins and schematic ratios come from the `make margin-study` run of 2026-12-23. The extracted ratios come from `make path-extracted`, in the CI run of 2026-12-23 for today's cells and in the local run of 2026-12-23 for the drawn cells. The drawn sizes come from the cells' LEF.
+
+The two methods agree at the point where they were compared, the slice with bit 0 different (`A1000_B0000`) at tt, 85 °C, 0.36 V. The bound gives 4.01σ and the threshold shift search gives β = 4.61σ, as a bound should, from below. There the failure point strengthens both load devices (2.6σ and 2.2σ), weakens the conducting pre-drive (1.4σ and 1.3σ) and the pull-down (0.8σ a device), and strengthens the pull-up (2.0σ). Today's cells give a second check. Their slice's single mismatches stand 1.27σ to 1.40σ clear at tt, 85 °C, 0.36 V, about a 10% chance each, so that one of its 16 fails in about 80% of samples, and the review saw 24 of 30.
+
+The mismatch rows of `signoff/skew.toml` pass on the drawn cells. *Levels table* gives their worst values.
 
 ## What limits it
 
-LIMITS
+The drawn cells are 1.06 (tt) and 1.14 (ss) times the kit comparator after extraction, over the limit of 1.0, so no point is accepted and `signoff/pending` lists the miss as `tests:path_extracted`. On schematics the same cells are 0.67 and 0.71.
+
+The stacked load is what costs the delay. In a mismatch it lets the pre-drive lift `x` to about 80% of VDD, far from its tipping point, which is what holds the margin. When the mismatch clears, `x` must fall through the stack, which carries less than half the current of one device, before the pull-up turns on, and both cells do this in a row on the comparator's rising edge. The probe `benches/probes/rise_timeline.sp`, one slice into one reduction at tt on the extracted netlists, run on 2026-12-23, gives 48 ns from the input to the slice's `x` at 0.1 V, against 15 ns for the cells of commit c1113cf, and 46 ns from the slice's output to the reduction's `x`, against 25 ns. The wider slice adds wiring too, 12.5 fF on `Z` against 7.1 fF.
+
+A stronger load is faster but gives back the margin: `stacked_wide_strong_load` is 0.58 and 0.59 on schematics and misses 3.6σ at tt. The candidates between the two were not drawn. What the static load cannot do is hold `x` high and also drain it fast, and a load that turns off while a mismatch is compared and on when it clears would do both. That is a change of the gate style, not of its sizes, and goes to a design review.
