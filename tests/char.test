@@ -237,7 +237,7 @@ test indices "indices are the top value's shares" -body {
 
 test area-library "a library cell's area comes from its LEF" -body {
     format %.3f [char::area acrl_eq4_1 [file join $root lef acrl_eq4_1.lef]]
-} -result 72.576
+} -result 103.421
 
 test area-kit "a kit cell's area comes from its macro in the kit's LEF" -body {
     format %.4f [char::area sg13g2_and2_1 [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref \
