@@ -35,14 +35,16 @@ The levels bench takes every equal state and each single mismatch in each bit an
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| Low level | 5.42% of VDD | `Z`, one mismatch, ff, 0.44 V, 85 °C | at most 10% |
-| High level | 99.71% of VDD | `Z`, all equal, fs, 0.36 V, 85 °C | at least 90% |
+| Low level | 1.78% of VDD | fs, 0.44 V, 85 °C | at most 10% |
+| High level | 99.41% of VDD | fs, 0.36 V, 85 °C | at least 90% |
+| Low level under mismatch | 4.88% of VDD | tt, 0.36 V, 85 °C | at most 10% |
+| High level under mismatch | 99.80% of VDD | tt, 0.36 V, 85 °C | at least 90% |
 
-These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` of 2026-12-23, whose runs `doc/levels_table.md` lists.
+These come from `signoff run` of a configuration that lists this cell alone, on 2026-12-23, with the levels and mismatch decks of this cell. The mismatch rows hold in all 30 samples at 0.36 V and 0.44 V.
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss, and *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF, from the run of 2026-12-23, beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At tt the slowest state by delay has the other pairs at 11, and the slowest falling slew at a slow ramp has them at 00.
+`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF from the cell before the mismatch resize, until `make docs` runs again, which this change did not do, and sets them beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At tt the slowest state by delay has the other pairs at 11, and the slowest falling slew at a slow ramp has them at 00.
 
 `signoff` runs its `logic` and `arcs` checks on this cell. The output was named `NE` until 2026-12-23, which ngspice's control language reads as an operator, so those decks failed. A second simulation of every `when` arc at tt and ss also checks it (*Characterisation*, section Checks).
 

@@ -34,10 +34,12 @@ The levels bench takes every input low, every input high, and each input alone h
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| Low level | 3.84% of VDD | `Y`, one input high, fs, 0.36 V, 85 °C | at most 10% |
-| High level | 99.89% of VDD | `Y`, every input low, fs, 0.36 V, 85 °C | at least 90% |
+| Low level | 1.60% of VDD | fs, 0.36 V, 85 °C | at most 10% |
+| High level | 99.89% of VDD | fs, 0.36 V, 85 °C | at least 90% |
+| Low level under mismatch | 0.05% of VDD | tt, 0.36 V, 85 °C | at most 10% |
+| High level under mismatch | 99.97% of VDD | tt, 0.36 V, 85 °C | at least 90% |
 
-These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.toml` of 2026-12-23, whose runs `doc/levels_table.md` lists. At fs and hot one high input lifts `x` to only 8% (0.36 V) to 9% (0.44 V) of VDD, and the pull-downs, six times the pull-up's width, hold `Y` low on their own.
+These come from `signoff run` of a configuration that lists this cell alone, on 2026-12-23, with the levels and mismatch decks of this cell. The mismatch rows hold in all 30 samples at 0.36 V and 0.44 V.
 
 ## Planted fault
 
@@ -45,7 +47,7 @@ These come from `signoff run signoff/acrl.toml` and `signoff run signoff/skew.to
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss, and *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF, from the run of 2026-12-23, beside `sg13g2_nor4_1` and `sg13g2_and2_1` of its kit equivalent. Every input is negative unate with one side state, all other inputs low.
+`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF from the cell before the mismatch resize, until `make docs` runs again, which this change did not do, and sets them beside `sg13g2_nor4_1` and `sg13g2_and2_1` of its kit equivalent. Every input is negative unate with one side state, all other inputs low.
 
 ## Layout
 

@@ -32,29 +32,33 @@ The schematic `cells/acrl_xnor2_1/acrl_xnor2_1.spice` is the only source of thes
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| Low level | 6.30% of VDD | fs, 0.44 V, 85 °C | at most 10% |
-| High level | 99.95% of VDD | fs, 0.36 V, 85 °C | at least 90% |
+| Low level | 2.60% of VDD | fs, 0.36 V, 85 °C | at most 10% |
+| High level | 99.93% of VDD | fs, 0.36 V, 85 °C | at least 90% |
+| Low level under mismatch | 1.27% of VDD | tt, 0.44 V, 85 °C | at most 10% |
+| High level under mismatch | 99.97% of VDD | tt, 0.36 V, 85 °C | at least 90% |
+
+These come from `signoff run` of a configuration that lists this cell alone, on 2026-12-23, with the levels and mismatch decks of this cell.
 
 `x` is a control node, not a logic output. Its resting value, with the pre-drive off, counts in the low-level row. Its raised value is reported and bounded by no row.
 
-With the planted swapped-input fault the low level reads 99.55% of VDD at sf, 0.36 V, -40 °C, so the fault fails the low-level row of the skew configuration.
+With the planted swapped-input fault the low level reads 99.34% of VDD at sf, 0.36 V, -40 °C, so the fault fails the low-level row of the skew configuration.
 
 ## Delay
 
 `benches/xnor2_delay.tcl` times all eight arcs of the cell and of `sg13g2_xnor2_1` in one deck. A kit `sg13g2_inv_1` drives each input, and each output carries one kit `sg13g2_inv_1` input plus 5 fF. The ratio is the cell's worst arc over the kit cell's worst arc. On extracted netlists both cells come from `signoff extract`, so both carry their wiring. CI prints all four runs.
 
-| Netlists | Corner | Kit worst arc | Cell worst arc | Ratio |
-|---|---|---|---|---|
-| schematic | tt, 0.40 V, 25 °C | 35.03 ns, B falls with A high | 30.96 ns, B falls with A high | 0.88 |
-| schematic | ss, 0.36 V, -40 °C | 9.05 us, B falls with A high | 8.32 us, B falls with A low | 0.92 |
-| extracted | tt, 0.40 V, 25 °C | 35.97 ns, B falls with A high | 32.42 ns, B falls with A high | 0.90 |
-| extracted | ss, 0.36 V, -40 °C | 9.29 us, B falls with A high | 9.09 us, B falls with A low | 0.98 |
+| Netlists | Corner | Ratio |
+|---|---|---|
+| schematic | tt, 0.40 V, 25 °C | 1.12 |
+| schematic | ss, 0.36 V, -40 °C | 1.28 |
+| extracted | tt, 0.40 V, 25 °C | 1.20 |
+| extracted | ss, 0.36 V, -40 °C | 1.38 |
 
-These figures come from the runs of 2026-12-22 that left `build/xnor2_delay/`.
+These figures come from the clean-clone CI run of 2026-12-23. Before the mismatch resize the cell was 0.90 (tt) and 0.98 (ss) of the kit cell after extraction. The stacked load, which holds its margin, slows the rising output in the same way as in the comparator (*Mismatch study*, section What limits it).
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss, and `make kit-lib` characterises `sg13g2_xnor2_1` in the same way at the same table indices (*Characterisation*). *Liberty tables* gives the figures of both at an input slew of 87.5 ns and a load of 3 fF, from the runs of 2026-12-23. There the cell's worst delay is 0.94 (tt) and 0.90 (ss) of the kit cell's, and its rise plus fall energy is 2.0 (tt) and 1.3 (ss) times the kit cell's. Its pins load a driver slightly less than the kit cell's. In a mismatch it draws 42.5 nW at tt, where the kit cell leaks 19.5 pW in its worst state.
+`make lib` characterises the cell at tt and ss, and `make kit-lib` characterises `sg13g2_xnor2_1` in the same way at the same table indices (*Characterisation*). *Liberty tables* compares both. Its figures are those of the cell before the mismatch resize until `make docs` runs again, which this change did not do. In a mismatch the cell draws a standing ratioed current, where the kit cell only leaks.
 
 ## Layout
 

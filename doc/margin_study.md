@@ -67,11 +67,11 @@ Widths are in um, every device is 0.13 um long, and "2 × 0.60" is two devices i
 | Comparator delay over the kit comparator, schematics, tt and ss | 0.477 and 0.475 | 0.672 and 0.708 |
 | The same after extraction, tt and ss | 0.603 and 0.703 | 1.063 and 1.138 |
 
-The margins and schematic ratios come from the `make margin-study` run of 2026-12-23. The extracted ratios come from `make path-extracted`, in the CI run of 2026-12-23 for today's cells and in the local run of 2026-12-23 for the drawn cells. The drawn sizes come from the cells' LEF.
+The margins and schematic ratios come from the `make margin-study` run of 2026-12-23. The extracted ratios come from `make path-extracted`, in the CI runs of 2026-12-23 before and after the resize. The drawn sizes come from the cells' LEF.
 
 The two methods agree at the point where they were compared, the slice with bit 0 different (`A1000_B0000`) at tt, 85 °C, 0.36 V. The bound gives 4.01σ and the threshold shift search gives β = 4.61σ, as a bound should, from below. There the failure point strengthens both load devices (2.6σ and 2.2σ), weakens the conducting pre-drive (1.4σ and 1.3σ) and the pull-down (0.8σ a device), and strengthens the pull-up (2.0σ). Today's cells give a second check. Their slice's single mismatches stand 1.27σ to 1.40σ clear at tt, 85 °C, 0.36 V, about a 10% chance each, so that one of its 16 fails in about 80% of samples, and the review saw 24 of 30.
 
-The mismatch rows of `signoff/skew.toml` pass on the drawn cells. *Levels table* gives their worst values.
+The mismatch rows of `signoff/skew.toml` pass on the drawn cells in the clean-clone CI run of 2026-12-23, with a worst low level of 3.54% of VDD (tt, 85 °C, 0.44 V, sample 20) and a worst high level of 99.80% (0.36 V, sample 10) over all 60 samples.
 
 ## What limits it
 
