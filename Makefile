@@ -117,7 +117,7 @@ KIT_LIBS := build/lib/kit_tt.lib build/lib/kit_ss.lib
 kit-lib: $(KIT_LIBS)
 
 $(KIT_LIBS) &: $(CHAR_SOURCES) $(KIT_EQUIVALENTS:%=benches/kit/%.func) \
-		$(KIT_EQUIVALENTS:%=build/extracted/%.spice) build/lib/acrl_ss.lib
+		$(KIT_EQUIVALENTS:%=build/extracted/%.spice) $(LIBS)
 	tclsh tcl/char/char.tcl -workers 2 -kit $(KIT_EQUIVALENTS)
 
 # Pin access of every cell, from the router's own search

@@ -175,21 +175,21 @@ test slowest-garbled "a garbled value fails" -body {
 
 # Table entries from candidate side states
 
-# Results of one run with two groups at load 0, each with a delay and slew
+# Results of one run in each of two candidate decks, each with a delay and slew
 proc two_groups {delay0 slew0 delay1 slew1} {
-    set results [dict create run {tin 1e-6}]
+    set candidates {}
     foreach group {0 1} delay [list $delay0 $delay1] slew [list $slew0 $slew1] {
         set t50 [expr {1e-6 + $delay}]
-        dict set results run_g${group}l0 [dict create t50 $t50 \
+        lappend candidates [dict create run [dict create tin 1e-6 t50 $t50 \
             t20 [expr {$t50 - $slew / 2}] t80 [expr {$t50 + $slew / 2}] vstart 0.0 vend 0.4 \
-            qdd [expr {-1e-14 * ($group + 1)}] idd0 0.0 iddend 0.0]
+            qdd [expr {-1e-14 * ($group + 1)}] idd0 0.0 iddend 0.0 stop 1e-5]]
     }
-    return $results
+    return $candidates
 }
 
 # Delay, slew and energy of an entry, rounded
-proc entry_values {results} {
-    set values [char::entry $results run rise 0.4 1e-5 0.0 {0 1} 0]
+proc entry_values {candidates} {
+    set values [char::entry $candidates run rise 0.4 0.0]
     return [lmap quantity {delay slew energy} {format %.3g [dict get $values $quantity]}]
 }
 
@@ -271,14 +271,52 @@ test ramp "a ramp's 20% to 80% time is the slew" -body {
     format %.4g [expr {0.6 * ($end - $start)}]
 } -result 3e-06
 
-test table-deck "a table deck has one instance for each chosen state and load, and one run each slew" -body {
-    set function [dict merge [cell acrl_xnor2_1] {netlist xnor2.spice ports {A B Y VDD VSS}}]
+# Deck writers
+
+# Function of acrl_xnor2_1 with a netlist and ports, and its first arc
+proc xnor2_function {} {
+    return [dict merge [cell acrl_xnor2_1] {netlist xnor2.spice ports {A B Y VDD VSS}}]
+}
+
+test table-deck "a table deck has one instance tied to its side state, and one run each slew and load" -body {
+    set function [xnor2_function]
     set arc [lindex [arcs::list_arcs $function] 0]
-    set deck [decks::table {name tt process tt vdd 0.40 temp 25} $function $arc fall \
-        [list {B 1} {B 0}] {1e-8 1e-7} {1e-15 2e-15 4e-15} 1e-6]
-    list [regexp -all -line {^Xg\dl\d } $deck] [regexp -all -line {^tran } $deck] \
-        [regexp -all -line {^meas tran fall\d_tin } $deck]
-} -result {6 2 2}
+    set deck [decks::table {name tt process tt vdd 0.40 temp 25} $function $arc fall {B 1} \
+        {1e-8 1e-7} {1e-15 2e-15 4e-15} 1e-6]
+    list [regexp -all -line {^Xdut in_dut vdd out vdd 0 acrl_xnor2_1$} $deck] \
+        [regexp -all -line {^tran } $deck] [regexp -all -line {^meas tran fall\dl\d_tin } $deck] \
+        [regexp -all -line {^op$} $deck] [regexp -all -line {^alter C_load = } $deck]
+} -result {1 6 6 2 6}
+
+test table-deck-windows "the first slew of each load takes the settling window and the others its finish" -body {
+    set function [xnor2_function]
+    set arc [lindex [arcs::list_arcs $function] 0]
+    set deck [decks::table {name tt process tt vdd 0.40 temp 25} $function $arc fall {B 1} \
+        {1e-8 1e-7} {1e-15 2e-15} 1e-6]
+    regexp -all -inline -line {^let stop = .*$} $deck
+} -result {{let stop = 6.66667e-08 + 1e-06} {let stop = 6.66667e-08 + 1e-06}\
+    {let stop = 2.16667e-07 + 3 * finish_0} {let stop = 2.16667e-07 + 3 * finish_1}}
+
+test table-deck-standing "a table deck echoes the standing currents of both states into each run" -body {
+    set function [xnor2_function]
+    set arc [lindex [arcs::list_arcs $function] 0]
+    set deck [decks::table {name tt process tt vdd 0.40 temp 25} $function $arc rise {B 1} \
+        {1e-8} {1e-15} 1e-6]
+    regexp -all -inline -line {^echo rise0l0 i\S+ .*$} $deck
+} -result {{echo rise0l0 idd0 $&before_VDD >> results.txt}\
+    {echo rise0l0 iddend $&after_VDD >> results.txt}\
+    {echo rise0l0 iin0 $&before_VPIN >> results.txt}\
+    {echo rise0l0 iinend $&after_VPIN >> results.txt}}
+
+test search-deck "a search deck sets the side sources for each state and runs each edge once a state" -body {
+    set function [dict merge [cell acrl_eq4_1] \
+        {netlist eq4.spice ports {A0 A1 A2 A3 B0 B1 B2 B3 NEQ VDD VSS}}]
+    set arc [lindex [arcs::list_arcs $function] 0]
+    set deck [decks::search {name tt process tt vdd 0.40 temp 25} $function $arc 1e-8 1e-15 1e-6]
+    list [regexp -all -line {^VS_\w+ side_\w+ 0 0$} $deck] \
+        [regexp -all -line {^alter @VS_\w+\[dc\] = } $deck] [regexp -all -line {^tran } $deck] \
+        [regexp -all -line {^meas tran (rise|fall)_s\d_tin } $deck]
+} -result {7 112 16 16}
 
 # Liberty
 
@@ -414,12 +452,32 @@ test pool-failure "a run that fails names its label" -body {
     refusal {pool::run $jobs 2}
 } -match glob -result {bad deck: ngspice: *}
 
+# A run long enough for the short ones to pass it: a transient of some
+# 300,000 steps
+proc long_job {folder} {
+    set deck [join [list "* pool test, long run" "V1 a 0 pulse(0 1 0 1n 1n 1u 2u)" "R1 a b 1k" \
+        "C1 b 0 1p" .control "tran 1n 300u" "echo run v 1 >> results.txt" quit .endc .end] \n]\n
+    return [char::job long [file join [temporaryDirectory] $folder] $deck]
+}
+
+test pool-overtaken "short runs beside a long one are collected as they end" -body {
+    set mark [llength $pool::elapsed]
+    pool::run [list [resistor_job pool_f first] [long_job pool_g] [resistor_job pool_h second] \
+        [resistor_job pool_i third]] 2
+    lmap entry [lrange $pool::elapsed $mark end] {lindex $entry 2}
+} -result {first second third long}
+
+test profile-sums "the profile adds up decks and seconds of each kind" -body {
+    set profile [char::profile {{table 2.0 a} {search 1.5 b} {table 3.0 c}}]
+    list [dict get $profile table] [dict get $profile search] [char::profile_line $profile]
+} -result {{2 5.0} {1 1.5} {search 1 decks 1.5 s, table 2 decks 5.0 s}}
+
 test pool-workers "no workers fails" -body {
     refusal {pool::run {} 0}
 } -result {pool: workers must be a whole number of at least 1, not '0'}
 
 # Remove the run folders
-foreach folder {pool_a pool_b pool_c pool_d pool_e} {
+foreach folder {pool_a pool_b pool_c pool_d pool_e pool_f pool_g pool_h pool_i} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 

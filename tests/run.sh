@@ -8,17 +8,8 @@
 set -u
 status=0
 
-# Time one stage
-stage() {
-    local name=$1
-    shift
-    local start=$SECONDS
-    echo "== $name"
-    "$@"
-    local result=$?
-    echo "== $name: $((SECONDS - start)) s, exit $result"
-    return $result
-}
+# Stages with their budgets
+source "$(dirname "$0")/stages.sh"
 
 # Listed miss
 # A failing stage whose key stands in signoff/pending is printed as a listed
@@ -41,41 +32,41 @@ judge() {
 }
 
 # Own tests
-stage "own tests" tclsh tests/all.tcl || status=1
+stage tests "own tests" tclsh tests/all.tcl || status=1
 
 # Router's pin access of every cell
-stage "pin access" make --no-print-directory pin-access || status=1
+stage block "pin access" make --no-print-directory pin-access || status=1
 
 # Routing cost of the block against the same block in kit cells
-stage "routing cost" make --no-print-directory routing-cost || status=1
+stage block "routing cost" make --no-print-directory routing-cost || status=1
 
 # Path study at the accepted point, against the kit comparator
-stage "path study at tt and ss" make --no-print-directory -j"$(nproc)" path || status=1
+stage path "path study at tt and ss" make --no-print-directory -j"$(nproc)" path || status=1
 
 # Netlists with parasitics of every cell and of sg13g2_xnor2_1
-stage "extraction" make --no-print-directory -j"$(nproc)" extract || status=1
+stage layout "extraction" make --no-print-directory -j"$(nproc)" extract || status=1
 
 # Wide cells' levels bench, reduced against every state
-stage "levels of the wide cells in every state" \
+stage levels "levels of the wide cells in every state" \
     make --no-print-directory -j"$(nproc)" levels-compare || status=1
 
 # Path study on the extracted cells
-stage "path study on the extracted cells at tt and ss" \
+stage path "path study on the extracted cells at tt and ss" \
     make --no-print-directory -j"$(nproc)" path-extracted
 judge tests:path_extracted $? || status=1
 
 # XNOR2 against the kit cell, schematic and extracted
 for corner in tt ss; do
-    stage "acrl_xnor2_1 delay at $corner, schematic" tclsh benches/xnor2_delay.tcl $corner \
+    stage path "acrl_xnor2_1 delay at $corner, schematic" tclsh benches/xnor2_delay.tcl $corner \
         cells/acrl_xnor2_1/acrl_xnor2_1.spice build/xnor2_delay/schematic_$corner || status=1
-    stage "acrl_xnor2_1 delay at $corner, extracted" tclsh benches/xnor2_delay.tcl $corner \
+    stage path "acrl_xnor2_1 delay at $corner, extracted" tclsh benches/xnor2_delay.tcl $corner \
         build/extracted/acrl_xnor2_1.spice build/xnor2_delay/extracted_$corner \
         build/extracted/sg13g2_xnor2_1.spice || status=1
 done
 
 # Sign-off of each configuration
 for config in "$@"; do
-    stage "signoff run $config" signoff run "signoff/$config.toml" || status=1
+    stage "$config" "signoff run $config" signoff run "signoff/$config.toml" || status=1
 done
 
 # Levels at the sign-off corner of the low-level row

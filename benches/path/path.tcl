@@ -187,10 +187,13 @@ proc path::events {{enable 1}} {
 # Transient options
 # Gear integration with trtol 1 and reltol 1e-4 matched a run with a 400th
 # of the period as its largest step within 1% at ss, where the defaults
-# drift by 6%. Subthreshold currents are picoamps, so abstol is 1e-14 A;
-# at the default 1e-12 A the slow corner stopped on "timestep too small".
+# drift by 6%. Trapezoidal integration at the same tolerances, with a
+# quarter period as the largest step, gave the kit comparator's worst delay
+# within 0.06% of gear's at tt and ss, in four fifths of the time at tt.
+# Subthreshold currents are picoamps, so abstol is 1e-14 A; at the default
+# 1e-12 A the slow corner stopped on "timestep too small".
 proc path::options {} {
-    return ".options trtol=1 reltol=1e-4 abstol=1e-14 method=gear"
+    return ".options trtol=1 reltol=1e-4 abstol=1e-14 method=trap"
 }
 
 # Kit models and cells, with the run's corner
@@ -243,7 +246,8 @@ proc path::delayDeck {top corner {scale 1} {enable 1}} {
     lappend lines "XDUT [join [inputs]] MATCH VDD 0 $top" \
         "XLOAD Q 0 MATCH AUX AUX 0 sg13g2_dfrbpq_1" "CWIRE MATCH 0 10f" \
         [options] \
-        ".tran [format %.6g [expr {$period / 10}]] [format %.6g $stop]"
+        ".tran [format %.6g [expr {$period / 10}]] [format %.6g $stop] 0\
+            [format %.6g [expr {$period / 4}]]"
 
     # Measure every event
     # Crossings print from the event's start, since ngspice echoes six

@@ -8,16 +8,17 @@
 #
 # With -kit the cells are kit cells, the reference of the datasheets: their
 # function files are in benches/kit, their areas in the kit's LEF, and
-# their tables take the indices of the library's ss Liberty, so that both
-# libraries are read at the same points. They go to FOLDER/lib/kit_CORNER.lib
+# their tables take the indices of the library's Liberty at each corner,
+# so that both libraries are read at the same points. They go to FOLDER/lib/kit_CORNER.lib
 # with no Verilog, and their runs to FOLDER/char_kit.
 #
 # Steps at each corner: a timed run of every cell into its largest real
 # load, the side-state search of each arc with more than one side state,
-# one table deck for each arc, and one leakage deck for each cell. The
-# table indices come from the timed run at the slow corner. Runs go to
-# FOLDER/char/CORNER, the Liberty to FOLDER/lib/acrl_CORNER.lib and the
-# models to FOLDER/verilog.
+# one table deck for each arc, output edge and candidate side state, and
+# one leakage deck for each cell. Each corner's table indices come from
+# its own timed run. Runs go to FOLDER/char/CORNER, the Liberty to
+# FOLDER/lib/acrl_CORNER.lib, the models to FOLDER/verilog and the time
+# of each step to FOLDER/char/profile.txt.
 
 set charDir [file dirname [file normalize [info script]]]
 source [file join $charDir arcs.tcl]
@@ -42,11 +43,10 @@ namespace eval char {
     # the fastest at a slow ramp, so the search runs at both.
     variable searchPoints {{2 4} {4 2}}
 
-    # Corner with the table indices
-    variable slowCorner ss
-
-    # Plan's stage time for ten cells (s)
-    variable stageBudget 720
+    # Plan's budget of the leaf Liberty stage, and its cells: ten leaf cells
+    # and the flip-flop (s)
+    variable stageBudget 600
+    variable plannedCells 11
 
     # Run folder under the build folder: char, or char_kit for kit cells
     variable runs char
@@ -158,9 +158,10 @@ proc char::area {name path} {
 
 # Job of one deck
 # The empty results.txt replaces that of an earlier run, as the deck
-# appends to it.
-proc char::job {label folder deck} {
-    return [dict create label $label folder $folder files [dict create deck.sp $deck results.txt ""]]
+# appends to it. kind names the step in the time profile.
+proc char::job {label folder deck {kind other}} {
+    return [dict create label $label folder $folder kind $kind \
+        files [dict create deck.sp $deck results.txt ""]]
 }
 
 # Read a run's results, naming the run in any error
@@ -236,7 +237,7 @@ proc char::search {build corner cells slews loads settle workers} {
                 lappend jobs [job $label \
                     [folder $build $corner $cell $arc search$slewIndex$loadIndex] \
                     [decks::search $corner $cell $arc [lindex $slews $slewIndex] \
-                        [lindex $loads $loadIndex] $settle]]
+                        [lindex $loads $loadIndex] $settle] search]
                 lappend keys [list $cell $arc]
             }
         }
@@ -252,7 +253,7 @@ proc char::search {build corner cells slews loads settle workers} {
             set delays {}
             set slewValues {}
             for {set state 0} {$state < $count} {incr state} {
-                if {[catch {measure::timing $results $edge ${edge}_s$state $outEdge \
+                if {[catch {measure::timing $results ${edge}_s$state ${edge}_s$state $outEdge \
                         [dict get $corner vdd]} timing]} {
                     error "[dict get $job label]: $timing"
                 }
@@ -273,27 +274,29 @@ proc char::search {build corner cells slews loads settle workers} {
 
 # One table entry from the candidate side states
 # Takes the greatest delay and the greatest slew over the candidates, each
-# a group of the deck, and the energy of the candidate with the greatest
-# delay. Returns a dict of delay, slew and energy.
-proc char::entry {results run edge vdd stop load candidates loadIndex} {
+# the results of its own table deck, and the energy of the candidate with
+# the greatest delay. run names the entry's edge in every deck. Returns a
+# dict of delay, slew and energy.
+proc char::entry {candidates run edge vdd load} {
     set delays {}
     set slewValues {}
-    foreach group $candidates {
-        set timing [measure::timing $results $run ${run}_g${group}l$loadIndex $edge $vdd]
+    foreach results $candidates {
+        set timing [measure::timing $results $run $run $edge $vdd]
         lappend delays [dict get $timing delay]
         lappend slewValues [dict get $timing slew]
     }
     set slowest [measure::slowest $delays]
-    set group [lindex $candidates $slowest]
+    set results [lindex $candidates $slowest]
+    set stop [measure::get $results $run stop]
     return [dict create delay [lindex $delays $slowest] \
         slew [lindex $slewValues [measure::slowest $slewValues]] \
-        energy [measure::energy $results $run ${run}_g${group}l$loadIndex $edge $vdd $stop $load]]
+        energy [measure::energy $results $run $run $edge $vdd $stop $load]]
 }
 
 # Tables of every simulated arc
-# Each output edge has a table deck of its own, with that edge's
-# candidate side states. Returns the cells with their arcs' tables and the
-# pins' rise and fall capacitance.
+# Each output edge has a table deck for each of its candidate side
+# states. Returns the cells with their arcs' tables and the pins' rise and
+# fall capacitance.
 proc char::tables {build corner cells slews loads settle chosen workers} {
     set vdd [dict get $corner vdd]
     set jobs {}
@@ -311,12 +314,18 @@ proc char::tables {build corner cells slews loads settle chosen workers} {
                     if {[dict exists $chosen {*}$path]} {
                         set states [dict get $chosen {*}$path]
                     }
-                    set sides [lmap index $states {lindex [dict get $arc states] $index}]
-                    set label "[dict get $cell name] [arcs::name $arc] output $edge tables\
-                        at [dict get $corner name]"
-                    lappend jobs [job $label [folder $build $corner $cell $arc table-$edge] \
-                        [decks::table $corner $cell $arc $inEdge $sides $slews $loads $settle]]
-                    lappend keys [list [dict get $cell name] $arcIndex $edge $inEdge [llength $states]]
+                    set first [llength $jobs]
+                    foreach state $states {
+                        set side [lindex [dict get $arc states] $state]
+                        set label "[dict get $cell name] [arcs::name $arc] output $edge tables\
+                            at [dict get $corner name], side state $state"
+                        lappend jobs [job $label \
+                            [folder $build $corner $cell $arc table-$edge-s$state] \
+                            [decks::table $corner $cell $arc $inEdge $side $slews $loads $settle] \
+                            table]
+                    }
+                    lappend keys [list [dict get $cell name] $arcIndex $edge $inEdge \
+                        [lrange $jobs $first end]]
                 }
             }
             incr arcIndex
@@ -329,46 +338,42 @@ proc char::tables {build corner cells slews loads settle chosen workers} {
     foreach cell $cells {
         dict set byName [dict get $cell name] $cell
     }
-    set lead [expr {$settle / 20}]
-    foreach job $jobs key $keys {
-        lassign $key name arcIndex edge inEdge count
+    foreach key $keys {
+        lassign $key name arcIndex edge inEdge edgeJobs
         set cell [dict get $byName $name]
         set arc [lindex [dict get $cell arcs] $arcIndex]
         set pin [dict get $arc pin]
-        set results [results $job]
-        set groups [lsearch -all [lrepeat $count x] x]
+        set candidates [lmap job $edgeJobs {results $job}]
+        set label [dict get [lindex $edgeJobs 0] label]
         set rows [dict create delay {} slew {} energy {}]
-        set slewIndex 0
-        foreach slew $slews {
-            set run $inEdge$slewIndex
-            set stop [decks::window $lead $slew $settle]
+        for {set slewIndex 0} {$slewIndex < [llength $slews]} {incr slewIndex} {
             set row [dict create delay {} slew {} energy {}]
             set loadIndex 0
             foreach load $loads {
+                set run $inEdge${slewIndex}l$loadIndex
                 if {[catch {
-                    set values [entry $results $run $edge $vdd $stop $load $groups $loadIndex]
+                    set values [entry $candidates $run $edge $vdd $load]
                     dict for {quantity value} $values {
                         dict lappend row $quantity $value
                     }
-                    # Input charge of every group and load
+                    # Input charge of every candidate and load
                     set charges {}
                     if {[dict exists $cell charge $pin $inEdge]} {
                         set charges [dict get $cell charge $pin $inEdge]
                     }
-                    foreach group $groups {
-                        lappend charges [measure::capacitance $results $run \
-                            ${run}_g${group}l$loadIndex $vdd $stop]
+                    foreach results $candidates {
+                        lappend charges [measure::capacitance $results $run $run $vdd \
+                            [measure::get $results $run stop]]
                     }
                     dict set cell charge $pin $inEdge $charges
                 } message]} {
-                    error "[dict get $job label]: $message"
+                    error "$label: $message"
                 }
                 incr loadIndex
             }
             dict for {quantity values} $row {
                 dict lappend rows $quantity $values
             }
-            incr slewIndex
         }
         set tables [expr {[dict exists $arc tables] ? [dict get $arc tables] : {}}]
         dict set tables cell_$edge [dict get $rows delay]
@@ -456,7 +461,7 @@ proc char::leakage {build corner cells workers} {
         set states [arcs::states [dict get $cell inputs]]
         lappend jobs [job "[dict get $cell name] leakage at [dict get $corner name]" \
             [file join $build $char::runs [dict get $corner name] [dict get $cell name] leakage] \
-            [decks::leakage $corner $cell $states]]
+            [decks::leakage $corner $cell $states] leakage]
     }
     pool::run $jobs $workers
     set result {}
@@ -493,13 +498,61 @@ proc char::write_file {path text} {
     close $channel
 }
 
+# Time profile of one corner
+# Adds up entries of pool::elapsed by kind. Returns a dict of kind to a
+# list of decks and seconds.
+proc char::profile {entries} {
+    set profile [dict create]
+    foreach entry $entries {
+        lassign $entry kind seconds
+        set sum {0 0.0}
+        if {[dict exists $profile $kind]} {
+            set sum [dict get $profile $kind]
+        }
+        lassign $sum count total
+        dict set profile $kind [list [incr count] [expr {$total + $seconds}]]
+    }
+    return $profile
+}
+
+# Profile as one line
+proc char::profile_line {profile} {
+    set parts {}
+    foreach kind {start-up timed search table leakage} {
+        if {[dict exists $profile $kind]} {
+            lassign [dict get $profile $kind] count seconds
+            lappend parts "$kind $count decks [format %.1f $seconds] s"
+        }
+    }
+    return [join $parts ", "]
+}
+
+# Profile of every corner as a table
+# Start-up is the time of a deck that loads the models and netlists and
+# runs nothing, so its share of a corner is that time for every deck.
+proc char::profile_text {profiles} {
+    set lines [list "# Generated by tcl/char/char.tcl: time of the decks of each corner, one\
+        worker's seconds" "corner kind decks seconds"]
+    dict for {corner profile} $profiles {
+        dict for {kind entry} $profile {
+            lappend lines "$corner $kind [lindex $entry 0] [format %.1f [lindex $entry 1]]"
+        }
+        set decks [tcl::mathop::+ {*}[lmap {kind entry} $profile {lindex $entry 0}]]
+        if {[dict exists $profile start-up]} {
+            lappend lines "$corner start-up_share $decks [format %.1f \
+                [expr {$decks * [lindex [dict get $profile start-up] 1]}]]"
+        }
+    }
+    return [join $lines \n]\n
+}
+
 # Program entry
 proc char::main {arguments} {
     variable root
     variable slewShares
     variable loadShares
-    variable slowCorner
     variable stageBudget
+    variable plannedCells
     set workers 2
     set build build
     set kit 0
@@ -525,55 +578,56 @@ proc char::main {arguments} {
     variable runs [expr {$kit ? "char_kit" : "char"}]
     set cells [lmap name $arguments {load_cell $name $build $kit}]
     set corners [corners [file join $root signoff acrl.limits.toml]]
-    set byName [dict create]
-    foreach corner $corners {
-        dict set byName [dict get $corner name] $corner
-    }
-    if {![dict exists $byName $slowCorner]} {
-        error "char: the limits file has no $slowCorner corner"
-    }
 
-    # Timed runs at every corner
+    # Start-up and timed runs at every corner
     set started [clock milliseconds]
-    set jobs [lmap corner $corners {
-        job "timed run at [dict get $corner name]" \
-            [file join $build $char::runs [dict get $corner name] timed] [decks::timed $corner $cells]
-    }]
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [job "start-up at [dict get $corner name]" \
+            [file join $build $char::runs [dict get $corner name] startup] \
+            [decks::startup $corner $cells] start-up]
+        lappend jobs [job "timed run at [dict get $corner name]" \
+            [file join $build $char::runs [dict get $corner name] timed] \
+            [decks::timed $corner $cells] timed]
+    }
     pool::run $jobs $workers
     set sizing [dict create]
-    foreach corner $corners job $jobs {
+    foreach corner $corners {
+        set job [lindex $jobs [expr {2 * [lsearch -exact $corners $corner] + 1}]]
         dict set sizing [dict get $corner name] [sizing $job $corner $cells]
     }
-    set slow [dict get $sizing $slowCorner]
-    puts "char: timed run at $slowCorner: slowest output slew [format %.4g [dict get $slow slew]] s\
-        ([dict get $slow cell]), largest load [format %.4g [dict get $slow load]] F"
-    if {$kit} {
-        # Take the library's indices
-        set reference [file join $build lib acrl_$slowCorner.lib]
-        lassign [library_indices $reference] slews loads
-        set tops "Table indices of [file tail $reference], for comparison with the library."
-    } else {
-        set slews [indices [round_up [dict get $slow slew] 2] $slewShares]
-        set loads [indices [round_up [dict get $slow load] 2] $loadShares]
-        set tops "Table tops from the timed run at $slowCorner: output slew\
-            [format %.4g [dict get $slow slew]] s of [dict get $slow cell],\
-            into one sg13g2_dfrbpq_1 D input and\
-            [format %.3g $decks::wireLoad] F of wire ([format %.4g [dict get $slow load]] F)."
-    }
-    set timedTime [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts "char: slews $slews s, loads $loads F"
+    set total [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # Each corner in turn
     set order [dict create]
     foreach cell $cells {
         dict set order [dict get $cell name] [concat [dict get $cell inputs] [dict get $cell outputs]]
     }
-    set total $timedTime
+    set profiles [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         set started [clock milliseconds]
-        set settle [dict get $sizing $name settle]
-        puts "char: $name: settling window [format %.4g $settle] s"
+        set mark [llength $pool::elapsed]
+        set size [dict get $sizing $name]
+        set settle [dict get $size settle]
+
+        # Table indices of the corner, from its own timed run
+        if {$kit} {
+            set reference [file join $build lib acrl_$name.lib]
+            lassign [library_indices $reference] slews loads
+            set tops "Table indices of [file tail $reference], for comparison with the library."
+        } else {
+            set slews [indices [round_up [dict get $size slew] 2] $slewShares]
+            set loads [indices [round_up [dict get $size load] 2] $loadShares]
+            set tops "Table tops from the timed run at $name: output slew\
+                [format %.4g [dict get $size slew]] s of [dict get $size cell],\
+                into one sg13g2_dfrbpq_1 D input and\
+                [format %.3g $decks::wireLoad] F of wire ([format %.4g [dict get $size load]] F)."
+        }
+        puts "char: $name: timed run: slowest output slew [format %.4g [dict get $size slew]] s\
+            ([dict get $size cell]), largest load [format %.4g [dict get $size load]] F"
+        puts "char: $name: slews $slews s, loads $loads F, settling window [format %.4g $settle] s"
+
         set chosen [search $build $corner $cells $slews $loads $settle $workers]
         set lines [list "# cell, arc, output edge, then the candidate side states: the slowest\
             by delay and by slew at each search point, as indices into the arc's side states"]
@@ -605,8 +659,19 @@ proc char::main {arguments} {
         write_file $path [liberty::write $library]
         set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
         set total [expr {$total + $seconds}]
+        # Take this corner's start-up and timed run from the first runs
+        set entries [lrange $pool::elapsed $mark end]
+        foreach entry [lrange $pool::elapsed 0 [expr {[llength $jobs] - 1}]] {
+            if {[string match "* at $name" [lindex $entry 2]]} {
+                lappend entries $entry
+            }
+        }
+        set profile [profile $entries]
+        dict set profiles $name $profile
         puts "char: wrote $path, $name took [format %.1f $seconds] s"
+        puts "char: $name: [profile_line $profile]"
     }
+    write_file [file join $build $char::runs profile.txt] [profile_text $profiles]
 
     if {$kit} {
         puts "char: [llength $cells] kit cells took [format %.0f $total] s with $workers workers"
@@ -619,10 +684,10 @@ proc char::main {arguments} {
     puts "char: wrote Verilog models of [join $written ", "] from $typical"
 
     # Budget
-    set projected [expr {$total * 10.0 / [llength $cells]}]
+    set projected [expr {$total * $plannedCells / [llength $cells]}]
     puts "char: [llength $cells] cells took [format %.0f $total] s with $workers workers;\
-        ten cells would take about [format %.0f $projected] s against the plan's\
-        [expr {$stageBudget / 60}] minutes"
+        $plannedCells cells would take about [format %.0f $projected] s against the plan's\
+        [format %.0f $stageBudget] s[expr {$projected > $stageBudget ? ", over budget" : ""}]"
     return 0
 }
 

@@ -1,14 +1,23 @@
 # Characteriser decks
 
 # Writes the ngspice decks of the characteriser: the timed run that sets
-# the table indices and windows, the side-state search, the table deck of
-# one arc and the leakage deck of one cell. Every transient starts from
-# the operating point of its first state, and its measures go to
-# results.txt as lines of a key and a number.
+# the table indices and windows, the side-state search of one arc, the
+# table deck of one arc and side state, and the leakage deck of one cell.
+# Every transient holds one instance of the cell and starts from the
+# operating point of its first state, and its measures go to results.txt
+# as lines of a key and a number.
 
 namespace eval decks {
     # Simulator settings of every deck
-    variable options ".options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1"
+    # Trapezoidal steps at these tolerances cost about half the iterations of
+    # gear's at the same delays and slews (see Characterisation).
+    variable options ".options method=trap reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1"
+
+    # Window after an edge's ramp, in the slowest finish seen at that load
+    variable finishShare 3
+
+    # Largest step of an edge, as a share of its window
+    variable stepShare 50
 
     # Wire load of the timed run, beside one kit flip-flop D input (F)
     variable wireLoad 10e-15
@@ -43,11 +52,6 @@ proc decks::ramp {from to start slew} {
     return [list 0 $from [number $start] $from [number $end] $to]
 }
 
-# Length of one edge's transient
-proc decks::window {lead slew settle} {
-    return [expr {$lead + $slew / 0.6 + $settle}]
-}
-
 # Instance line with its port nodes
 # ports lists the cell's ports in netlist order, and nodes maps a port to
 # its node in the deck.
@@ -70,13 +74,17 @@ proc decks::tie {nodes side supply} {
 
 # Measures of one instance on one edge
 # Times of the output's 50%, 20% and 80% crossings, the output at both
-# ends, the supply charge and the input charge, each with the currents at
-# both ends, echoed under the prefix.
-proc decks::measures {prefix output edge vdd stop supply ammeter} {
+# ends, the supply charge and the input charge, each with the standing
+# currents before and after the edge, echoed under the prefix. stop is a
+# number or a vector reference such as $&stop. standing names the vectors
+# of the standing currents, from operating points (see decks::standing).
+proc decks::measures {prefix output edge vdd stop supply ammeter {standing {}}} {
     set half [number [expr {$vdd / 2}]]
     set low [number [expr {0.2 * $vdd}]]
     set high [number [expr {0.8 * $vdd}]]
-    set stop [number $stop]
+    if {[string is double -strict $stop]} {
+        set stop [number $stop]
+    }
     set lines [list \
         "meas tran ${prefix}_t50 when v($output)=$half $edge=1" \
         "meas tran ${prefix}_t20 when v($output)=$low $edge=1" \
@@ -85,23 +93,50 @@ proc decks::measures {prefix output edge vdd stop supply ammeter} {
         "meas tran ${prefix}_vend find v($output) at=$stop"]
     set names [list t50 t20 t80 vstart vend]
     if {$supply ne ""} {
-        lappend lines \
-            "meas tran ${prefix}_qdd integ i($supply) from=0 to=$stop" \
-            "meas tran ${prefix}_idd0 find i($supply) at=0" \
-            "meas tran ${prefix}_iddend find i($supply) at=$stop"
-        lappend names qdd idd0 iddend
+        lappend lines "meas tran ${prefix}_qdd integ i($supply) from=0 to=$stop"
+        lappend names qdd
     }
     if {$ammeter ne ""} {
-        lappend lines \
-            "meas tran ${prefix}_qin integ i($ammeter) from=0 to=$stop" \
-            "meas tran ${prefix}_iin0 find i($ammeter) at=0" \
-            "meas tran ${prefix}_iinend find i($ammeter) at=$stop"
-        lappend names qin iin0 iinend
+        lappend lines "meas tran ${prefix}_qin integ i($ammeter) from=0 to=$stop"
+        lappend names qin
     }
     foreach name $names {
         lappend lines "echo ${prefix} $name \$&${prefix}_$name >> results.txt"
     }
+    dict for {name vector} $standing {
+        lappend lines "echo ${prefix} $name \$&$vector >> results.txt"
+    }
     return $lines
+}
+
+# Standing currents of one input state
+# Holds the source at a level, finds the operating point and keeps the
+# current of each source in currents as the vector PREFIX_SOURCE. The
+# trapezoidal steps ring in a source's current at the ends of a
+# transient, though not in its integral, so the standing currents come
+# from here. The vectors must exist in the constant plot beforehand.
+proc decks::standing {prefix source level currents} {
+    set level [number $level]
+    set lines [list "alter @$source\[pwl\] = \[ 0 $level 1 $level \]" op]
+    foreach current $currents {
+        lappend lines "let ${prefix}_$current = i($current)"
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# Vectors of the standing currents before and after an edge
+proc decks::standing_vectors {before after supply ammeter} {
+    set vectors [dict create]
+    if {$supply ne ""} {
+        dict set vectors idd0 ${before}_$supply
+        dict set vectors iddend ${after}_$supply
+    }
+    if {$ammeter ne ""} {
+        dict set vectors iin0 ${before}_$ammeter
+        dict set vectors iinend ${after}_$ammeter
+    }
+    return $vectors
 }
 
 # Transient of one edge, with its input wave and measures
@@ -118,6 +153,54 @@ proc decks::transient {run source node wave stop vdd measureLines} {
     return $lines
 }
 
+# One edge with a window from the edges before it
+# The edge's window is its ramp and finishShare times the vector finish,
+# the slowest finish after the ramp seen so far; the first edge of a
+# finish vector (first true) takes settle instead. The edge then raises
+# finish to its own finish, the later of its output's 20% and 80%
+# crossings after the ramp, and to at least one ramp. Its largest step is
+# a stepShare of the window. Returns control lines; each measure of the
+# edge goes to results.txt under run, with the window as stop, and the
+# standing currents that standing names (see decks::measures).
+proc decks::edge {run source node from to lead slew settle finish first outEdge output vdd \
+        supply ammeter {standing {}}} {
+    variable finishShare
+    variable stepShare
+    set wave [ramp $from $to $lead $slew]
+    set rampEnd [number [lindex $wave end-1]]
+    set ramp [number [expr {$slew / 0.6}]]
+    set last [expr {$outEdge eq "rise" ? "t80" : "t20"}]
+    if {$first} {
+        set window "let stop = $rampEnd + [number $settle]"
+    } else {
+        set window "let stop = $rampEnd + $finishShare * $finish"
+    }
+    set lines [list "alter @$source\[pwl\] = \[ [join $wave] \]" $window \
+        "let most = stop / $stepShare" "let step = stop / 2000" "let end = stop * 1.0001" \
+        "tran \$&step \$&end 0 \$&most" \
+        "meas tran ${run}_tin when v($node)=[number [expr {$vdd / 2}]] cross=1" \
+        "echo $run tin \$&${run}_tin >> results.txt" \
+        "echo $run stop \$&stop >> results.txt"]
+    lappend lines {*}[measures $run $output $outEdge $vdd {$&stop} $supply $ammeter $standing]
+    if {$first} {
+        lappend lines "let $finish = max(${run}_$last - $rampEnd, $ramp)"
+    } else {
+        lappend lines "let $finish = max($finish, ${run}_$last - $rampEnd)"
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# Start-up deck of one corner
+# Loads the models and every cell's netlist and runs nothing, so that its
+# time is what each deck spends before it simulates.
+proc decks::startup {corner cells} {
+    set lines [header "characteriser start-up, [dict get $corner name]" $corner \
+        [lmap cell $cells {dict get $cell netlist}]]
+    lappend lines "VDD VDD 0 [dict get $corner vdd]" "RDD VDD 0 1meg" .control quit .endc .end
+    return [join $lines \n]\n
+}
+
 # Timed run of every cell at one corner
 # Each cell drives one kit sg13g2_dfrbpq_1 D input and the wire load
 # through an ammeter, from one side state of its first arc; its pin rises
@@ -132,7 +215,8 @@ proc decks::timed {corner cells} {
     set lines [header "characteriser timed run, [dict get $corner name]" $corner $netlists]
     lappend lines ".include sg13g2_stdcell.spice" "VDD VDD 0 $vdd" "VAUX AUX 0 $vdd" \
         "VCLK CLK 0 0"
-    set control [list .control "set num_threads=1"]
+    set control {}
+    set vectors {}
     set window [dict get $timedWindow [dict get $corner process]]
     set lead [expr {$window / 20}]
     set runs {}
@@ -149,12 +233,20 @@ proc decks::timed {corner cells} {
             "V${name}_load ${name}_out ${name}_load 0" \
             "X${name}_flop ${name}_q CLK ${name}_load AUX AUX 0 sg13g2_dfrbpq_1" \
             "C${name}_wire ${name}_load 0 [number $wireLoad]"
+        # Standing load currents with the input low and high
+        foreach level [list 0 $vdd] state {low high} {
+            lappend vectors ${name}_${state}_V${name}_load
+            lappend control {*}[standing ${name}_$state V${name}_in $level V${name}_load]
+        }
         foreach edge {rise fall} {
             set from [expr {$edge eq "rise" ? 0 : $vdd}]
             set to [expr {$vdd - $from}]
             set outEdge [arcs::output_edge [dict get $arc sense] $edge]
             set run ${name}_$edge
-            set measureLines [measures $run ${name}_out $outEdge $vdd $window "" V${name}_load]
+            set states [expr {$edge eq "rise" ? {low high} : {high low}}]
+            set measureLines [measures $run ${name}_out $outEdge $vdd $window "" V${name}_load \
+                [standing_vectors ${name}_[lindex $states 0] ${name}_[lindex $states 1] "" \
+                    V${name}_load]]
             lappend control {*}[transient $run V${name}_in ${name}_in \
                 [ramp $from $to $lead $timedSlew] $window $vdd $measureLines]
             # Return the input to rest before the next cell
@@ -164,13 +256,17 @@ proc decks::timed {corner cells} {
             lappend runs $run
         }
     }
+    # Standing current vectors live in the constant plot
+    set control [concat [list .control "set num_threads=1"] \
+        [lmap vector $vectors {string cat "let $vector = 0"}] $control]
     lappend lines $options {*}$control quit .endc .end
     return [join $lines \n]\n
 }
 
 # Side-state search of one arc
-# One instance for each side state the arc allows, at one slew and load;
-# the pin rises and falls, each edge from the operating point.
+# One instance, whose side inputs are sources set to each side state the
+# arc allows in turn, at one slew and load; the pin rises and falls, each
+# edge from the operating point. Run names are EDGE_sSTATE.
 proc decks::search {corner cell arc slew load settle} {
     variable options
     set vdd [dict get $corner vdd]
@@ -180,35 +276,39 @@ proc decks::search {corner cell arc slew load settle} {
     set lines [header "side-state search, $name [arcs::name $arc], [dict get $corner name]" \
         $corner [list [dict get $cell netlist]]]
     lappend lines "VDD VDD 0 $vdd" "VIN in 0 pwl(0 0 1 0)"
-    set index 0
-    foreach side [dict get $arc states] {
-        set nodes [tie [dict create VDD VDD VSS 0 $output out$index $pin in] $side VDD]
-        lappend lines [instance state$index $name [dict get $cell ports] $nodes] \
-            "C$index out$index 0 [number $load]"
-        incr index
+    set nodes [dict create VDD VDD VSS 0 $output out $pin in]
+    set sides [dict keys [lindex [dict get $arc states] 0]]
+    foreach input $sides {
+        lappend lines "VS_$input side_$input 0 0"
+        dict set nodes $input side_$input
     }
-    set control [list .control "set num_threads=1"]
+    lappend lines [instance dut $name [dict get $cell ports] $nodes] "C_load out 0 [number $load]"
+    # Finish vectors live in the constant plot, which destroy all keeps
+    set control [list .control "set num_threads=1" "let finish_rise = 0" "let finish_fall = 0"]
     set lead [expr {$settle / 20}]
-    set stop [window $lead $slew $settle]
     foreach edge {rise fall} {
         set from [expr {$edge eq "rise" ? 0 : $vdd}]
         set outEdge [arcs::output_edge [dict get $arc sense] $edge]
-        set measureLines {}
-        for {set state 0} {$state < $index} {incr state} {
-            lappend measureLines {*}[measures ${edge}_s$state out$state $outEdge $vdd $stop "" ""]
+        set state 0
+        foreach side [dict get $arc states] {
+            dict for {input value} $side {
+                lappend control "alter @VS_$input\[dc\] = [expr {$value ? $vdd : 0}]"
+            }
+            lappend control {*}[edge ${edge}_s$state VIN in $from [expr {$vdd - $from}] $lead \
+                $slew $settle finish_$edge [expr {$state == 0}] $outEdge out $vdd "" ""]
+            incr state
         }
-        lappend control {*}[transient $edge VIN in \
-            [ramp $from [expr {$vdd - $from}] $lead $slew] $stop $vdd $measureLines]
     }
     lappend lines $options {*}$control quit .endc .end
     return [join $lines \n]\n
 }
 
-# Table deck of one arc and input edge
-# One instance for each load and chosen side state, each with its own
-# supply and an ammeter on the pin. Every slew of the table is driven in
-# turn, each edge from the operating point.
-proc decks::table {corner cell arc edge chosen slews loads settle} {
+# Table deck of one arc, input edge and side state
+# One instance with its own supply and an ammeter on the pin, tied to the
+# side state. Every slew of the table is driven in turn into every load,
+# each edge from the operating point. Run names are EDGE, slew index, l,
+# load index.
+proc decks::table {corner cell arc edge side slews loads settle} {
     variable options
     set vdd [dict get $corner vdd]
     set name [dict get $cell name]
@@ -216,38 +316,33 @@ proc decks::table {corner cell arc edge chosen slews loads settle} {
     set output [dict get $arc output]
     set lines [header "table deck, $name [arcs::name $arc], input $edge, [dict get $corner name]" \
         $corner [list [dict get $cell netlist]]]
-    lappend lines "VIN in 0 pwl(0 0 1 0)"
-    set group 0
-    foreach side $chosen {
-        set loadIndex 0
-        foreach load $loads {
-            set id g${group}l$loadIndex
-            set nodes [tie [dict create VDD vdd_$id VSS 0 $output out_$id $pin in_$id] $side vdd_$id]
-            lappend lines "VDD_$id vdd_$id 0 $vdd" "VPIN_$id in in_$id 0" \
-                [instance $id $name [dict get $cell ports] $nodes] \
-                "C_$id out_$id 0 [number $load]"
-            incr loadIndex
-        }
-        incr group
-    }
+    set nodes [tie [dict create VDD vdd VSS 0 $output out $pin in_dut] $side vdd]
+    lappend lines "VIN in 0 pwl(0 0 1 0)" "VDD vdd 0 $vdd" "VPIN in in_dut 0" \
+        [instance dut $name [dict get $cell ports] $nodes] "C_load out 0 [number [lindex $loads 0]]"
+    # Finish vectors live in the constant plot, which destroy all keeps
     set control [list .control "set num_threads=1"]
+    for {set loadIndex 0} {$loadIndex < [llength $loads]} {incr loadIndex} {
+        lappend control "let finish_$loadIndex = 0"
+    }
     set lead [expr {$settle / 20}]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set outEdge [arcs::output_edge [dict get $arc sense] $edge]
+
+    # Standing currents before and after the edge
+    foreach prefix {before after} level [list $from [expr {$vdd - $from}]] {
+        lappend control "let ${prefix}_VDD = 0" "let ${prefix}_VPIN = 0"
+        lappend control {*}[standing $prefix VIN $level {VDD VPIN}]
+    }
+    set vectors [standing_vectors before after VDD VPIN]
     set slewIndex 0
     foreach slew $slews {
-        set stop [window $lead $slew $settle]
-        foreach edge [list $edge] {
-            set from [expr {$edge eq "rise" ? 0 : $vdd}]
-            set outEdge [arcs::output_edge [dict get $arc sense] $edge]
-            set measureLines {}
-            for {set group 0} {$group < [llength $chosen]} {incr group} {
-                for {set loadIndex 0} {$loadIndex < [llength $loads]} {incr loadIndex} {
-                    set id g${group}l$loadIndex
-                    lappend measureLines {*}[measures ${edge}${slewIndex}_$id out_$id $outEdge \
-                        $vdd $stop VDD_$id VPIN_$id]
-                }
-            }
-            lappend control {*}[transient ${edge}$slewIndex VIN in \
-                [ramp $from [expr {$vdd - $from}] $lead $slew] $stop $vdd $measureLines]
+        set loadIndex 0
+        foreach load $loads {
+            lappend control "alter C_load = [number $load]"
+            lappend control {*}[edge $edge${slewIndex}l$loadIndex VIN in $from [expr {$vdd - $from}] \
+                $lead $slew $settle finish_$loadIndex [expr {$slewIndex == 0}] $outEdge out $vdd \
+                VDD VPIN $vectors]
+            incr loadIndex
         }
         incr slewIndex
     }

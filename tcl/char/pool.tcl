@@ -12,11 +12,16 @@ namespace eval pool {
     variable running [dict create]
     variable failure ""
     variable done 0
+
+    # Kind, seconds and label of every finished run, in the order they
+    # finished
+    variable elapsed {}
 }
 
 # Run jobs
-# Each job is a dict: label, folder and files (as for ngspice::run). Returns
-# the list of log paths in job order.
+# Each job is a dict: label, folder and files (as for ngspice::run), and
+# optionally kind, under which its time is kept in elapsed. Returns the
+# list of log paths in job order.
 proc pool::run {jobs workers} {
     variable running
     variable failure
@@ -54,10 +59,13 @@ proc pool::start {index job} {
     variable running
     set folder [dict get $job folder]
     ngspice::prepare $folder [dict get $job files]
-    set script "cd [list $folder] && exec [join [ngspice::command]] > ngspice.log 2>&1"
+    # The shell stays until ngspice ends, so that the pipe's end of file
+    # marks the run's end. With exec, the redirection closes the pipe at
+    # once, and close then waits on the run inside the event handler.
+    set script "cd [list $folder] && [join [ngspice::command]] > ngspice.log 2>&1"
     set channel [open |[list sh -c $script] r]
     fconfigure $channel -blocking 0
-    dict set running $channel $job
+    dict set running $channel [dict merge $job [dict create started [clock milliseconds]]]
     fileevent $channel readable [list pool::finish $channel]
 }
 
@@ -74,6 +82,10 @@ proc pool::finish {channel} {
     set failed [catch {close $channel}]
     set job [dict get $running $channel]
     dict unset running $channel
+    variable elapsed
+    set kind [expr {[dict exists $job kind] ? [dict get $job kind] : "other"}]
+    lappend elapsed [list $kind [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}] \
+        [dict get $job label]]
     if {[catch {ngspice::check [dict get $job folder] $failed} message] && $failure eq ""} {
         set failure "[dict get $job label]: $message"
     }

@@ -1,0 +1,63 @@
+# CI stage budget tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {pass body error} {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set stages [file join $root tests stages.sh]
+
+# Summary of a stages file with a total, as bash prints it
+proc summary {lines total} {
+    set path [makeFile [join $lines \n] stages.txt]
+    return [exec bash -c "source [list $::stages]; CI_STAGES=[list $path] stage_summary $total"]
+}
+
+# Line of one row of a summary
+proc row_line {text row} {
+    foreach line [split $text \n] {
+        if {[string match "$row*" $line]} {
+            return [regsub -all {\s+} [string trim $line] " "]
+        }
+    }
+    return "no row $row"
+}
+
+puts "stages.test: rows against their budgets"
+
+test stages-past-budget "a row one second past its budget is printed over budget" -body {
+    row_line [summary {"liberty 400 liberty" "liberty 201 kit"} 1000] "Leaf Liberty"
+} -result {Leaf Liberty, two corners, every leaf cell 601 600 over budget}
+
+test stages-at-budget "a row at its budget is not over" -body {
+    row_line [summary {"tests 300 own tests"} 1000] "Own tests"
+} -result {Own tests 300 300}
+
+test stages-no-budget "a row without a budget is never over" -body {
+    row_line [summary {"path 5000 path study"} 1000] "Path study"
+} -result {Path study, schematic and extracted (no budget once compare runs) 5000 none}
+
+test stages-total-limit "a total one second past the CI limit is printed so" -body {
+    row_line [summary {"tests 1 own tests"} 3601] "Total"
+} -result {Total, with set-up 3601 3480 over the CI limit}
+
+test stages-total-plan "a total past the plan's total but inside the limit is printed so" -body {
+    row_line [summary {"tests 1 own tests"} 3481] "Total"
+} -result {Total, with set-up 3481 3480 over the plan's total}
+
+puts "stages.test: one stage"
+
+test stages-run "a stage prints its time and budget and keeps the command's exit status" -body {
+    set path [makeFile "" stages.txt]
+    set script "source [list $stages]; CI_STAGES=[list $path] stage levels probe false; echo status \$?"
+    set output [exec bash -c $script]
+    list [regexp {== probe: \d+ s, exit 1 \(budget of its row 120 s\)} $output] \
+        [regexp {status 1} $output] [string trim [exec cat $path]]
+} -result {1 1 {levels 0 probe}}
+
+test stages-unknown-row "a stage of no plan row fails" -body {
+    exec bash -c "source [list $stages]; stage nosuchrow probe true; echo status \$?"
+} -result {stages: no plan row nosuchrow for stage probe
+status 1}
+
+cleanupTests

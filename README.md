@@ -13,7 +13,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 | `make` | builds every view into `build/`: layout, LEF, the netlists with parasitics, the Liberty and Verilog that the characteriser writes, and the routed tag match block |
 | `make test` | runs the project's tests, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints its time for each corner. *Characterisation* (`doc/characterisation.md`) tells you how it works. It then routes the tag match block with `make block` and prints the flow's time as a stage. *Tag match block* (`doc/block.md`) describes the block.
+`make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints each corner's time and where it went. *Characterisation* (`doc/characterisation.md`) tells you how it works. It then routes the tag match block with `make block` and prints the flow's time as a stage. *Tag match block* (`doc/block.md`) describes the block.
 
 `make test` also runs these benches, and fails on any of them but a listed miss, a stage whose key stands in `signoff/pending`. A listed miss prints its failure and does not fail the run, and a listed stage that passes fails it until its row is removed.
 
@@ -27,7 +27,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 | Path study on the extracted cells | the comparator of `acrl_eq4_1` and `acrl_nor8_1` against the kit comparator, both extracted, at tt and ss, ratio at most 1.0 (a listed miss, `tests:path_extracted`) |
 | XNOR2 delay | `acrl_xnor2_1` against `sg13g2_xnor2_1`, schematic and extracted, printed |
 
-`.ci/run` installs what is missing and runs both commands with an empty `HOME`.
+`.ci/run` installs what is missing and runs both commands with an empty `HOME`. It prints each stage's time beside the budget of its row in the plan's CI section, and at the end a table of every row. A row over its budget is printed so and does not fail the run.
 
 These targets are for the team, outside CI.
 

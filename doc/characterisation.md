@@ -16,12 +16,18 @@ The characteriser is `tcl/char/char.tcl`. It reads each cell's function file, fi
 
 | Step | Decks | What it gives |
 |---|---|---|
-| Timed run | one a corner, every cell | the table tops, and the settling window of each corner |
+| Timed run | one a corner, every cell | the corner's table tops and its settling window |
 | Side-state search | two for each arc with more than one side state | the candidate side states of each output edge |
-| Tables | one for each arc and output edge | delay, slew, energy and input charge at every table point |
+| Tables | one for each arc, output edge and candidate side state | delay, slew, energy and input charge at every table point |
 | Leakage | one a cell | supply power in every input state, from `.op` |
 
-A table deck holds one instance of the cell for each load of the table and candidate side state, each with its own supply and an ammeter on the switching pin. It drives every slew of the table in turn, and each edge starts from the operating point of its first state, as `signoff` does.
+A table deck holds one instance of the cell, tied to its side state, with its own supply and an ammeter on the switching pin. It drives every slew of the table into every load in turn, one transient each, and each edge starts from the operating point of its first state, as `signoff` does. A search deck holds one instance too, whose side inputs are sources that the deck sets to each side state in turn.
+
+## Windows and steps
+
+Every transient simulates one instance, so its steps follow that instance's edge alone. The first slew of each load runs for the ramp and the corner's settling window, four times the slowest edge of the timed run after its ramp. Each later run takes its ramp and three times the slowest finish seen at that load, where the finish is the output's last 20% or 80% crossing after the ramp. The largest step is a 50th of the window. A run whose output does not end within 10% of its rail stops the characteriser with the cell, arc and corner named.
+
+Each deck runs with trapezoidal integration at reltol 1e-4 and trtol 1. On one table of `acrl_eq4_1` at tt this gave the delays of gear integration within 0.06% and the slews within 0.7%, at four fifths of gear's iterations. Trapezoidal steps ring in a source's current at the end of a run, though not in its integral, so each table deck takes the standing currents before and after the edge from an operating point of each state.
 
 ## Tables
 
@@ -35,9 +41,7 @@ A table deck holds one instance of the cell for each load of the table and candi
 | Load index | 1/16, 1/8, 1/4, 1/2 and 1 of the top load |
 | Units | ns, pF, pJ, pW |
 
-The top slew and load come from the timed run at ss. There each cell drives one `sg13g2_dfrbpq_1` D input and 10 fF of wire, the plan's load on `MATCH` and the largest that a cell of the comparator drives. The slowest output slew of any cell becomes the top slew, and the charge into the load over the swing gives the top load, each rounded up to two digits. The same indices serve both corners, so a tt table also covers the slow edges that an ss-sized block sees.
-
-Each corner's window is four times the slowest edge of its own timed run, after the input ramp. A measure that finds no crossing, or an output that does not end within 10% of its rail, stops the characteriser with the cell, arc and corner named.
+Each corner's top slew and load come from its own timed run. There each cell drives one `sg13g2_dfrbpq_1` D input and 10 fF of wire, the plan's load on `MATCH` and the largest that a cell of the comparator drives. The slowest output slew of any cell becomes the top slew, and the charge into the load over the swing gives the top load, each rounded up to two digits. A tt table therefore spans the edges of tt, and a block timed at tt with ss slews reads past its top slew.
 
 ## Arcs and side states
 
@@ -45,15 +49,15 @@ An input that passes an edge in one sense only gets one unate arc. A binate inpu
 
 A slice input's `when` allows eight side states, the other three pairs each at 00 or 11. The side-state search runs all of them at two table points, the middle slew with the top load and the top slew with the middle load, rising and falling. The slowest state by delay and the slowest by slew at each point are the edge's candidates, and each table entry takes the greatest delay and the greatest slew of the candidates, with the energy of the slowest. The search writes the candidates to `build/char/CORNER/side_states.txt`.
 
-Two points are needed because the order of the side states turns over. At tt, with a fast ramp and a large load, the falling `NEQ` is slowest with the other pairs at 11, and with a slow ramp and a small load it is slowest with them at 00, by up to 23% in slew. A search at the first point alone left three slews of `acrl_eq4_1` out of the arc limit in `tests/char_checks.test`.
+Two points are kept because the order of the side states can turn over. While the tt tables took the ss indices, with ramps up to 9 us, the falling `NEQ` at tt was slowest with the other pairs at 11 with a fast ramp and a large load, and with them at 00 with a slow ramp and a small load, by up to 23% in slew, and a search at the first point alone left three slews out of the arc limit. At each corner's own indices both points find the pairs at 11 for every edge.
 
 ## Power and capacitance
 
 | Figure | How |
 |---|---|
-| Energy of an edge | the instance's supply charge over the window times VDD, less the standing current of the first state up to the input's 50% point and of the last state after it, each read at the ends of the same run, less C·VDD² of the load when the output rises |
+| Energy of an edge | the instance's supply charge over the window times VDD, less the standing current of the first state up to the input's 50% point and of the last state after it, each from an operating point of that state, less C·VDD² of the load when the output rises |
 | Leakage | supply and input source power in every input state, one `when` each, and their mean as the cell's figure |
-| Pin capacitance | input charge over the swing, less the standing input current, the mean over every point and arc for each edge |
+| Pin capacitance | input charge over the swing, less the standing input current of each state, the mean over every point and arc for each edge |
 
 A mismatch in a ratioed cell draws a standing current hundreds of times its leakage (42.5 nW against 23 pW in `acrl_xnor2_1` at tt), so an energy that took off leakage alone would be ruled by the time the run spends in each state. With a slow input ramp the output switches well before the input's 50% point, and the split there leaves a rise or fall energy that may be negative. Their sum, which `signoff` compares, is not, and it does not depend on where the split falls when both edges take it at the same point.
 
@@ -78,16 +82,19 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 
 ## Time
 
-The run of `make lib` in the clean-clone CI run of the cells sized for mismatch, on 2026-12-23, on two workers, took these times.
+`make lib` prints each corner's time and where it went, and writes the same profile to `build/char/profile.txt`. The run of the three cells on 2026-12-23, on two workers of an eight-core machine, took 539 s (tt 265 s, ss 257 s). Each row is one worker's seconds over the corner's decks.
 
-| Part | Time |
-|---|---|
-| tt | 657 s |
-| ss | 569 s |
-| Three cells in all | 1239 s |
-| Ten cells, projected | 4129 s |
+| Step | Decks a corner | tt | ss |
+|---|---|---|---|
+| Timed run | 1 | 13 s | 16 s |
+| Side-state search | 32 | 192 s | 185 s |
+| Tables | 56 | 322 s | 311 s |
+| Leakage | 3 | 8 s | 11 s |
+| Start-up and model loading, 0.2 s a deck | 93 | 16 s | 14 s |
 
-The plan gives the leaf Liberty of ten cells and the flip-flop at two corners 10 minutes of CI. The three central cells already take 20.7 minutes, so `signoff/pending` lists the stage as `plan:char_stage_time`. Most of the time goes to the table decks of `acrl_eq4_1`, whose extracted netlist has grown to 69 devices, sixteen arcs with up to two side states and five loads each, and at tt to the slowest ramps, which hold the run for microseconds while the cell's edges take nanoseconds.
+Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search at two points in eight side states. A table point of that cell takes about 850 Newton iterations whatever its window, set by the tolerances that hold the slews within 1%. Before this characteriser, the same cells took 1239 s in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
+
+The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 33 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
 
 ## Known limits
 
