@@ -51,9 +51,20 @@ stage levels "levels of the wide cells in every state" \
     make --no-print-directory -j"$(nproc)" levels-compare || status=1
 
 # Path study on the extracted cells
-stage path "path study on the extracted cells at tt and ss" \
-    make --no-print-directory -j"$(nproc)" path-extracted
-judge tests:path_extracted $? || status=1
+# Only a ratio over its limit is the listed miss; any other failure fails.
+path_extracted() {
+    make --no-print-directory -j"$(nproc)" path-extracted 2>&1 | tee build/path_extracted.out
+    return "${PIPESTATUS[0]}"
+}
+stage path "path study on the extracted cells at tt and ss" path_extracted
+result=$?
+if [ $result -ne 0 ] && listed tests:path_extracted \
+        && ! over_limit_only build/path_extracted.out 2 path-extracted; then
+    echo "tests: the path study on the extracted cells failed other than on its ratio"
+    status=1
+else
+    judge tests:path_extracted $result || status=1
+fi
 
 # XNOR2 against the kit cell, schematic and extracted
 for corner in tt ss; do

@@ -78,3 +78,29 @@ stage_summary() {
     [ "$total" -gt "$stage_limit" ] && mark="  over the CI limit"
     printf '%-70s %8d %8d%s\n' "Total, with set-up" "$total" "$stage_total_budget" "$mark"
 }
+
+# Listed miss of a ratio stage
+# True when a stage's output shows that every corner ran to its report
+# (a delay_ratio line each) and that it failed only on ratios over the
+# limit, which make reports as a failure of the target itself. A crash, a
+# missing run or any other failure is no listed miss.
+over_limit_only() {
+    local output=$1 corners=$2 target=$3
+    [ -r "$output" ] || { echo "stages: no output $output"; return 1; }
+    local reports
+    reports=$(grep -c '^delay_ratio = ' "$output")
+    if [ "$reports" -ne "$corners" ]; then
+        echo "stages: $reports of $corners delay ratios in $output"
+        return 1
+    fi
+    if ! grep -q 'path_post: delay ratio .* is over ' "$output"; then
+        echo "stages: no ratio over its limit in $output"
+        return 1
+    fi
+    if grep -v -e 'path_post: delay ratio .* is over ' -e "^make: \*\*\* \[Makefile:[0-9]*: $target\] Error 1\$" \
+            "$output" | grep -qiE 'path_post:|error|\*\*\*'; then
+        echo "stages: $output holds a failure other than a ratio over its limit"
+        return 1
+    fi
+    return 0
+}

@@ -60,4 +60,37 @@ test stages-unknown-row "a stage of no plan row fails" -body {
 } -result {stages: no plan row nosuchrow for stage probe
 status 1}
 
+puts "stages.test: listed miss of a ratio stage"
+
+set cases [file join $root tests cases stages]
+
+# Exit status and message of over_limit_only on a case file
+proc over_limit {name} {
+    set path [file join $::cases $name]
+    catch {exec bash -c "source [list $::stages]; over_limit_only [list $path] 2 path-extracted\
+        && echo listed"} output
+    set lines [lsearch -all -inline -not -exact [split $output \n] "child process exited abnormally"]
+    return [lindex $lines end]
+}
+
+test stages-over-limit "both corners over the ratio limit are the listed miss" -body {
+    over_limit over_limit.txt
+} -result listed
+
+test stages-one-corner "a corner without its ratio is no listed miss" -body {
+    over_limit one_corner.txt
+} -match glob -result {stages: 1 of 2 delay ratios in *}
+
+test stages-run-failed "a failed run beside ratios over the limit is no listed miss" -body {
+    over_limit run_failed.txt
+} -match glob -result {stages: * holds a failure other than a ratio over its limit}
+
+test stages-under-limit "a failure with every ratio inside the limit is no listed miss" -body {
+    over_limit under_limit.txt
+} -match glob -result {stages: no ratio over its limit in *}
+
+test stages-no-output "a missing output is no listed miss" -body {
+    over_limit no_such_output.txt
+} -match glob -result {stages: no output *}
+
 cleanupTests

@@ -15,7 +15,7 @@ You need the machine's EDA tools (Magic, ngspice, KLayout with its Python module
 
 `make` builds the Liberty with `make lib`, which runs the characteriser on two workers and prints each corner's time and where it went. *Characterisation* (`doc/characterisation.md`) tells you how it works. It then routes the tag match block with `make block` and prints the flow's time as a stage. *Tag match block* (`doc/block.md`) describes the block.
 
-`make test` also runs these benches, and fails on any of them but a listed miss, a stage whose key stands in `signoff/pending`. A listed miss prints its failure and does not fail the run, and a listed stage that passes fails it until its row is removed.
+`make test` also runs these benches, and fails on any of them but a listed miss, a stage whose key stands in `signoff/pending`. A listed miss prints its failure and does not fail the run, and a listed stage that passes fails it until its row is removed. The extracted path study is a listed miss only while both corners reach their delay ratio and fail on it alone, so a failed run or a missing corner still fails.
 
 | Stage | What it checks |
 |---|---|

@@ -44,9 +44,9 @@ These come from `signoff run` of a configuration that lists this cell alone, on 
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF from the cell before the mismatch resize, until `make docs` runs again, which this change did not do, and sets them beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At tt the slowest state by delay has the other pairs at 11, and the slowest falling slew at a slow ramp has them at 00.
+`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at the second slew and middle load of each corner's table, beside the kit cells of its kit equivalent. Each slice input has two `when` arcs, on its partner bit, and each takes the slowest of the eight states of the other pairs that the side-state search found. At each corner's own table indices the slowest state has the other pairs at 11 for every edge.
 
-`signoff` runs its `logic` and `arcs` checks on this cell. The output was named `NE` until 2026-12-23, which ngspice's control language reads as an operator, so those decks failed. A second simulation of every `when` arc at tt and ss also checks it (*Characterisation*, section Checks).
+`signoff` runs its `logic` and `arcs` checks on this cell. The output was named `NE` until 2026-12-23, which ngspice's control language reads as an operator, so those decks failed. A second simulation of two of its `when` arcs at tt and ss checks the characteriser's measures (*Characterisation*, section Checks).
 
 ## Layout
 

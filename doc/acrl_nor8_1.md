@@ -47,7 +47,7 @@ These come from `signoff run` of a configuration that lists this cell alone, on 
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at an input slew of 87.5 ns and a load of 3 fF from the cell before the mismatch resize, until `make docs` runs again, which this change did not do, and sets them beside `sg13g2_nor4_1` and `sg13g2_and2_1` of its kit equivalent. Every input is negative unate with one side state, all other inputs low.
+`make lib` characterises the cell at tt and ss. *Liberty tables* gives its delay, energy, leakage and pin capacitance at the second slew and middle load of each corner's table, beside `sg13g2_nor4_1` and `sg13g2_and2_1` of its kit equivalent. Every input is negative unate with one side state, all other inputs low.
 
 ## Layout
 

@@ -58,7 +58,7 @@ These figures come from the clean-clone CI run of 2026-12-23. Before the mismatc
 
 ## Timing and power
 
-`make lib` characterises the cell at tt and ss, and `make kit-lib` characterises `sg13g2_xnor2_1` in the same way at the same table indices (*Characterisation*). *Liberty tables* compares both. Its figures are those of the cell before the mismatch resize until `make docs` runs again, which this change did not do. In a mismatch the cell draws a standing ratioed current, where the kit cell only leaks.
+`make lib` characterises the cell at tt and ss, and `make kit-lib` characterises `sg13g2_xnor2_1` in the same way at the same table indices (*Characterisation*). *Liberty tables* compares both, at the second slew and middle load of each corner's table. In a mismatch the cell draws a standing ratioed current, where the kit cell only leaks.
 
 ## Layout
 

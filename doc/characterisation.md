@@ -69,16 +69,16 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 
 | Test | What it shows |
 |---|---|
-| `tests/char.test` | the characteriser's own code: arcs and whens, reading results, limits of every measure, picking the slowest state in either order, plain arcs, indices, Liberty written and read back, models, the worker pool |
-| `tests/char_checks.test` | every `when` arc of `acrl_eq4_1` at tt and ss against a second simulation in all eight side states; the candidates of `A0` with `B0` high against all eight at an ss point; the rise plus fall energy of pin `A` of `acrl_xnor2_1` against a hand integral at tt and ss; its leakage with both inputs low against a hand sum of off-currents at tt |
+| `tests/char.test` | the characteriser's own code: arcs and whens, reading results, limits of every measure, picking the slowest state in either order, plain arcs, indices, the decks' runs, windows and standing currents, Liberty written and read back, models, the worker pool and its profile |
+| `tests/char_checks.test` | two `when` arcs of `acrl_eq4_1`, `A0` with `B0` high and `B3` with `A3` low, at tt and ss against a second simulation in all eight side states; the candidates of `A0` with `B0` high against all eight at an ss point; the rise plus fall energy of pin `A` of `acrl_xnor2_1` against a hand integral at tt and ss; its leakage with both inputs low against a hand sum of off-currents at tt |
 | `tests/char_models.test` | each Verilog model against its function file in every input state |
 | `signoff run signoff/acrl.toml` | `logic`, `liberty` and `arcs` of every cell, with fresh ngspice runs |
 
-`signoff` runs `logic` and `arcs` on `acrl_eq4_1` since its output became `NEQ`. Under its old name `NE` its decks probed `v(ne)`, which ngspice reads as an operator, and the first two tests above stood in.
+`signoff` runs `logic` and `arcs` on `acrl_eq4_1` since its output became `NEQ`. Under its old name `NE` its decks probed `v(ne)`, which ngspice reads as an operator, and a second simulation of every `when` arc of the cell stood in. That test now checks the two arcs above, as `arcs` simulates every arc again.
 
 ## Kit reference
 
-`make kit-lib` characterises the kit cells of the datasheets' kit equivalents, `sg13g2_xnor2_1`, `sg13g2_nand4_1`, `sg13g2_nor4_1` and `sg13g2_and2_1`, on their `signoff extract` netlists at the same corners. Their function files are in `benches/kit`, and their tables take the indices of `acrl_ss.lib`, so both libraries are read at the same points. It writes `build/lib/kit_tt.lib` and `kit_ss.lib`, which stay in `build/`, and `make docs` puts them in *Liberty tables* beside the library's cells.
+`make kit-lib` characterises the kit cells of the datasheets' kit equivalents, `sg13g2_xnor2_1`, `sg13g2_nand4_1`, `sg13g2_nor4_1` and `sg13g2_and2_1`, on their `signoff extract` netlists at the same corners. Their function files are in `benches/kit`, and their tables take the indices of the library's Liberty of the same corner, so both libraries are read at the same points. It writes `build/lib/kit_tt.lib` and `kit_ss.lib`, which stay in `build/`, and `make docs` puts them in *Liberty tables* beside the library's cells.
 
 ## Time
 

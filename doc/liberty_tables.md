@@ -5,42 +5,42 @@ Each delay and slew is the worst of every arc of the cell at one table point, an
 
 ## acrl_tt, 0.40 V, 25 °C
 
-At an input slew of 87.5 ns and a load of 3.0 fF.
+At an input slew of 1 ns and a load of 3.0 fF.
 
 | Cell | Area (um²) | Pin capacitance (fF) | Rise delay (ns) | Rise slew (ns) | Fall delay (ns) | Fall slew (ns) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| `acrl_xnor2_1` | 19.96 | 4.22 to 4.32 | 50.17 | 24.43 | 76.54 | 11.37 | 3.11 | 22.8 to 4.25e+04 |
-| `acrl_eq4_1` | 72.58 | 3.40 to 3.70 | 132.4 | 18.88 | 102.6 | 9.981 | 4.84 | 85.7 to 6.83e+04 |
-| `acrl_nor8_1` | 68.95 | 4.01 to 4.84 | 68.05 | 10.34 | 75.95 | 11.22 | 5.11 | 99.2 to 9.13e+04 |
+| `acrl_xnor2_1` | 21.77 | 4.18 to 4.32 | 32.84 | 10.21 | 17.68 | 11.08 | 2.24 | 22.8 to 2.43e+04 |
+| `acrl_eq4_1` | 103.42 | 5.21 to 5.29 | 72.6 | 16.96 | 123.4 | 13.03 | 9.31 | 118 to 3.91e+04 |
+| `acrl_nor8_1` | 70.76 | 4.04 to 4.77 | 58.1 | 13.23 | 17.11 | 12.3 | 7.57 | 99.2 to 3.93e+04 |
 
 ## acrl_ss, 0.36 V, -40 °C
 
-At an input slew of 87.5 ns and a load of 3.0 fF.
+At an input slew of 85.9 ns and a load of 3.0 fF.
 
 | Cell | Area (um²) | Pin capacitance (fF) | Rise delay (ns) | Rise slew (ns) | Fall delay (ns) | Fall slew (ns) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| `acrl_xnor2_1` | 19.96 | 4.19 to 4.29 | 6438 | 1960 | 4729 | 2560 | 1.78 | 0.0362 to 108 |
-| `acrl_eq4_1` | 72.58 | 3.41 to 3.71 | 1.909e+04 | 4098 | 2.022e+04 | 2201 | 4.15 | 0.0881 to 181 |
-| `acrl_nor8_1` | 68.95 | 3.95 to 4.76 | 9900 | 2606 | 5074 | 3418 | 5.9 | 0.11 to 263 |
+| `acrl_xnor2_1` | 21.77 | 4.15 to 4.25 | 9833 | 2751 | 4340 | 2736 | 1.88 | 0.0339 to 62.5 |
+| `acrl_eq4_1` | 103.42 | 5.27 to 5.39 | 1.982e+04 | 3853 | 3.393e+04 | 2928 | 7.68 | 0.106 to 116 |
+| `acrl_nor8_1` | 70.76 | 3.83 to 4.50 | 1.631e+04 | 3314 | 5071 | 3295 | 6.86 | 0.11 to 116 |
 
 ## kit_tt, 0.40 V, 25 °C
 
-At an input slew of 87.5 ns and a load of 3.0 fF.
+At an input slew of 1 ns and a load of 3.0 fF.
 
 | Cell | Area (um²) | Pin capacitance (fF) | Rise delay (ns) | Rise slew (ns) | Fall delay (ns) | Fall slew (ns) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| `sg13g2_xnor2_1` | 14.52 | 4.35 to 4.42 | 81.43 | 19.17 | 71.61 | 16.4 | 1.55 | 6.46 to 19.5 |
-| `sg13g2_nand4_1` | 10.89 | 2.60 to 3.12 | 51.56 | 18.84 | 91.78 | 37.96 | 1.06 | 1.01 to 34.1 |
-| `sg13g2_nor4_1` | 10.89 | 2.63 to 3.35 | 67.33 | 25.31 | 61.77 | 19.67 | 1.12 | 1.75 to 12.4 |
-| `sg13g2_and2_1` | 9.07 | 2.51 to 2.60 | 79.58 | 6.001 | 62.05 | 6.549 | 1.33 | 9.6 to 16.8 |
+| `sg13g2_xnor2_1` | 14.52 | 4.34 to 4.42 | 26.42 | 6.596 | 19.55 | 13.95 | 1.71 | 6.46 to 19.5 |
+| `sg13g2_nand4_1` | 10.89 | 2.54 to 2.99 | 4.008 | 3.893 | 39.56 | 34.45 | 1.06 | 1.01 to 34.1 |
+| `sg13g2_nor4_1` | 10.89 | 2.61 to 3.37 | 19.23 | 15.47 | 6.835 | 7.631 | 1.13 | 1.75 to 12.4 |
+| `sg13g2_and2_1` | 9.07 | 2.52 to 2.71 | 24.55 | 5.442 | 10.62 | 5.434 | 1.42 | 9.6 to 16.8 |
 
 ## kit_ss, 0.36 V, -40 °C
 
-At an input slew of 87.5 ns and a load of 3.0 fF.
+At an input slew of 85.9 ns and a load of 3.0 fF.
 
 | Cell | Area (um²) | Pin capacitance (fF) | Rise delay (ns) | Rise slew (ns) | Fall delay (ns) | Fall slew (ns) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| `sg13g2_xnor2_1` | 14.52 | 4.27 to 4.31 | 7155 | 1652 | 4903 | 3491 | 1.39 | 0.0263 to 0.0493 |
-| `sg13g2_nand4_1` | 10.89 | 2.53 to 3.07 | 905 | 973.4 | 1.013e+04 | 8768 | 0.883 | 0.0143 to 0.0543 |
-| `sg13g2_nor4_1` | 10.89 | 2.56 to 3.30 | 4945 | 3965 | 1573 | 1873 | 0.935 | 0.00566 to 0.0587 |
-| `sg13g2_and2_1` | 9.07 | 2.45 to 2.56 | 6554 | 1360 | 2590 | 1369 | 1.15 | 0.0189 to 0.0287 |
+| `sg13g2_xnor2_1` | 14.52 | 4.25 to 4.28 | 7155 | 1654 | 4903 | 3494 | 1.38 | 0.0263 to 0.0493 |
+| `sg13g2_nand4_1` | 10.89 | 2.49 to 3.12 | 904.1 | 974.9 | 1.013e+04 | 8773 | 0.855 | 0.0143 to 0.0543 |
+| `sg13g2_nor4_1` | 10.89 | 2.61 to 3.24 | 4945 | 3967 | 1573 | 1876 | 0.915 | 0.00566 to 0.0587 |
+| `sg13g2_and2_1` | 9.07 | 2.46 to 2.57 | 6553 | 1361 | 2590 | 1374 | 1.15 | 0.0189 to 0.0287 |
