@@ -51,7 +51,7 @@ These targets are for the team, outside CI.
 
 The three cells are sized for the kit's local mismatch (*Mismatch study*). Each has a stacked load, and the slice's pull-downs are two fingers each. All three pass DRC, abutment, LVS, extraction, LEF, originality, both level rows and both mismatch rows, and their pins and wiring leave Metal3 free. All three route in the tag match block beside kit flip-flops, whose GDS passes the kit's DRC and LVS in `signoff`'s `routed` check. All three have Liberty at tt and ss and a Verilog model, from `make lib`, and `signoff` passes `logic`, `liberty` and `arcs` on each.
 
-The sizes that hold the mismatch margins cost delay. Eight `acrl_eq4_1` and one `acrl_nor8_1` are 1.06 (tt) and 1.14 (ss) times the kit comparator's worst delay after extraction in the clean-clone CI run of 2026-12-23, over the limit of 1.0. `signoff/pending` lists that miss, and *Mismatch study* says what limits it. No cell is signed off while that list holds rows.
+The sizes that hold the mismatch margins cost delay. Eight `acrl_eq4_1` and one `acrl_nor8_1` are 1.07 (tt) and 1.14 (ss) times the kit comparator's worst delay after extraction in the clean-clone CI run of 2026-12-23 on two cores, over the limit of 1.0. `signoff/pending` lists that miss, and *Mismatch study* says what limits it. No cell is signed off while that list holds rows.
 
 Everything else of the specification is listed in `signoff/pending`. Each cell has its datasheet in `doc/`.
 
