@@ -46,10 +46,9 @@ proc levels_compare::run {cell point mode netlist folder} {
     if {[lindex $body end] ne ".end"} {
         error "levels compare: deck does not end in .end"
     }
-    # KLU solves the full deck's matrix in half the time, with the same levels
     set lines [list "* levels of $cell, $mode states, at $point" \
         ".lib cornerMOSlv.lib mos_$process" ".temp $temp" ".param vdd=$vdd" \
-        ".include [file normalize $netlist]" ".options klu" {*}[lrange $body 0 end-1] .end]
+        ".include [file normalize $netlist]" {*}[lrange $body 0 end-1] .end]
     puts "levels compare: $cell, $mode states, at $point"
     set start [clock milliseconds]
     ngspice::run $folder [dict create deck.sp [join $lines \n]\n]

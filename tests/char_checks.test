@@ -267,24 +267,30 @@ test slice-arcs "two when arcs of acrl_eq4_1 at each corner lie within the arc l
     join $misses \n
 } -result {}
 
-test side-state-slowest "the candidates chosen for A0 when B0 hold the slowest of all eight side states at an ss point" -body {
-    set chosenStates [chosen ss]
+test side-state-slowest "the candidates chosen for two arcs at each corner hold the slowest delay and slew of all eight side states" -body {
     set function [levels_deck::read_function [file join $root cells acrl_eq4_1 acrl_eq4_1.func]]
-    foreach arc [arcs::list_arcs $function] {
-        if {[arcs::name $arc] eq "A0-NEQ@B0"} {
-            set arcStates [dict get $arc states]
-        }
-    }
     set report {}
     foreach entry [slice_runs] {
         lassign $entry key results
         lassign $key cornerName pin partner value slewIndex loadIndex states
-        if {$cornerName ne "ss" || $pin ne "A0" || $value != 1} continue
-        foreach {edge outEdge} {rise fall fall rise} {
-            lassign [slowest_of $results $edge [llength $states]] - - best delays
+        set arcName "$pin-NEQ@[expr {$value ? $partner : "n$partner"}]"
+        foreach arc [arcs::list_arcs $function] {
+            if {[arcs::name $arc] eq $arcName} {
+                set arcStates [dict get $arc states]
+            }
+        }
+        set chosenStates [chosen $cornerName]
+        foreach {edge outEdge} [expr {$value ? {rise fall fall rise} : {rise rise fall fall}}] {
+            set delays {}
+            set slews {}
+            for {set state 0} {$state < [llength $states]} {incr state} {
+                lappend delays [measure::get $results $edge$state delay]
+                lappend slews [expr {abs([measure::get $results $edge$state high]
+                    - [measure::get $results $edge$state low])}]
+            }
             # Positions of the candidates among this test's own states
             set positions {}
-            foreach pick [dict get $chosenStates acrl_eq4_1 A0-NEQ@B0 $outEdge] {
+            foreach pick [dict get $chosenStates acrl_eq4_1 $arcName $outEdge] {
                 set chosenState [lindex $arcStates $pick]
                 set index -1
                 set position 0
@@ -300,14 +306,17 @@ test side-state-slowest "the candidates chosen for A0 when B0 hold the slowest o
                 lappend positions $index
             }
             set chosenDelay [tcl::mathfunc::max {*}[lmap index $positions {lindex $delays $index}]]
-            puts "char checks: A0 when B0 at ss, slew index $slewIndex, load index $loadIndex,\
-                output $outEdge: delays [lmap delay $delays {format %.4g $delay}], candidates $positions"
+            set chosenSlew [tcl::mathfunc::max {*}[lmap index $positions {lindex $slews $index}]]
+            puts "char checks: $arcName at $cornerName, slew index $slewIndex, load index $loadIndex,\
+                output $outEdge: delays [lmap delay $delays {format %.4g $delay}], slews\
+                [lmap slew $slews {format %.4g $slew}], candidates $positions"
             # Equal to the slowest within 0.1%, for states that tie
-            lappend report [expr {$chosenDelay >= [lindex $delays $best] * 0.999}]
+            lappend report [expr {$chosenDelay >= [tcl::mathfunc::max {*}$delays] * 0.999
+                && $chosenSlew >= [tcl::mathfunc::max {*}$slews] * 0.999}]
         }
     }
     set report
-} -result {1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # Energy of one pin against a hand integral
 # acrl_xnor2_1, pin A with B high, at slew index 1 and load index 2: the

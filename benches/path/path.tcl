@@ -189,11 +189,12 @@ proc path::events {{enable 1}} {
 # of the period as its largest step within 1% at ss, where the defaults
 # drift by 6%. Trapezoidal integration at the same tolerances, with a
 # quarter period as the largest step, gave the kit comparator's worst delay
-# within 0.06% of gear's at tt and ss, in four fifths of the time at tt.
+# within 0.06% of gear's at tt and ss, in four fifths of the time at tt,
+# and KLU gives the same delays 5% sooner.
 # Subthreshold currents are picoamps, so abstol is 1e-14 A; at the default
 # 1e-12 A the slow corner stopped on "timestep too small".
 proc path::options {} {
-    return ".options trtol=1 reltol=1e-4 abstol=1e-14 method=trap"
+    return ".options trtol=1 reltol=1e-4 abstol=1e-14 method=trap klu"
 }
 
 # Kit models and cells, with the run's corner

@@ -39,9 +39,10 @@ namespace eval char {
     variable settleShare 4
 
     # Table points of the side-state search, slew and load index
-    # At tt the slowest state by slew at a fast ramp and a large load is
-    # the fastest at a slow ramp, so the search runs at both.
-    variable searchPoints {{2 4} {4 2}}
+    # The top slew and middle load. A second point, the middle slew and top
+    # load, found the same candidates on every edge at each corner's own
+    # indices; tests/char_checks.test checks the candidates at fast ramps.
+    variable searchPoints {{4 2}}
 
     # Plan's budget of the leaf Liberty stage, and its cells: ten leaf cells
     # and the flip-flop (s)

@@ -17,7 +17,7 @@ The characteriser is `tcl/char/char.tcl`. It reads each cell's function file, fi
 | Step | Decks | What it gives |
 |---|---|---|
 | Timed run | one a corner, every cell | the corner's table tops and its settling window |
-| Side-state search | two for each arc with more than one side state | the candidate side states of each output edge |
+| Side-state search | one for each arc with more than one side state | the candidate side states of each output edge |
 | Tables | one for each arc, output edge and candidate side state | delay, slew, energy and input charge at every table point |
 | Leakage | one a cell | supply power in every input state, from `.op` |
 
@@ -47,9 +47,9 @@ Each corner's top slew and load come from its own timed run. There each cell dri
 
 An input that passes an edge in one sense only gets one unate arc. A binate input gets one arc for each sense, with a `when` of the side inputs that hold one value across that sense (`B` and `!B` for `acrl_xnor2_1`, the partner bit for a slice input), and a plain `non_unate` arc whose delays and slews are the greatest of its `when` arcs, entry by entry.
 
-A slice input's `when` allows eight side states, the other three pairs each at 00 or 11. The side-state search runs all of them at two table points, the middle slew with the top load and the top slew with the middle load, rising and falling. The slowest state by delay and the slowest by slew at each point are the edge's candidates, and each table entry takes the greatest delay and the greatest slew of the candidates, with the energy of the slowest. The search writes the candidates to `build/char/CORNER/side_states.txt`.
+A slice input's `when` allows eight side states, the other three pairs each at 00 or 11. The side-state search runs all of them at the top slew with the middle load, rising and falling. The slowest state by delay and the slowest by slew are the edge's candidates, and each table entry takes the greatest delay and the greatest slew of the candidates, with the energy of the slowest. The search writes the candidates to `build/char/CORNER/side_states.txt`.
 
-Two points are kept because the order of the side states can turn over. While the tt tables took the ss indices, with ramps up to 9 us, the falling `NEQ` at tt was slowest with the other pairs at 11 with a fast ramp and a large load, and with them at 00 with a slow ramp and a small load, by up to 23% in slew, and a search at the first point alone left three slews out of the arc limit. At each corner's own indices both points find the pairs at 11 for every edge.
+The order of the side states can turn over between table points. While the tt tables took the ss indices, with ramps up to 9 us, the falling `NEQ` at tt was slowest with the other pairs at 11 with a fast ramp and a large load, and with them at 00 with a slow ramp and a small load, by up to 23% in slew, and the search then ran at a second point, the middle slew with the top load. At each corner's own indices both points found the pairs at 11 for every edge at both corners (runs of 2026-12-23), so the search runs at one. `tests/char_checks.test` checks the candidates of two arcs at fast ramps at each corner against all eight states, and `signoff`'s `arcs` check simulates every side state of every arc at its own grid point.
 
 ## Power and capacitance
 
@@ -70,7 +70,7 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 | Test | What it shows |
 |---|---|
 | `tests/char.test` | the characteriser's own code: arcs and whens, reading results, limits of every measure, picking the slowest state in either order, plain arcs, indices, the decks' runs, windows and standing currents, Liberty written and read back, models, the worker pool and its profile |
-| `tests/char_checks.test` | two `when` arcs of `acrl_eq4_1`, `A0` with `B0` high and `B3` with `A3` low, at tt and ss against a second simulation in all eight side states; the candidates of `A0` with `B0` high against all eight at an ss point; the rise plus fall energy of pin `A` of `acrl_xnor2_1` against a hand integral at tt and ss; its leakage with both inputs low against a hand sum of off-currents at tt |
+| `tests/char_checks.test` | two `when` arcs of `acrl_eq4_1`, `A0` with `B0` high and `B3` with `A3` low, at tt and ss against a second simulation in all eight side states; the candidates of both arcs at both corners against all eight states, by delay and by slew; the rise plus fall energy of pin `A` of `acrl_xnor2_1` against a hand integral at tt and ss; its leakage with both inputs low against a hand sum of off-currents at tt |
 | `tests/char_models.test` | each Verilog model against its function file in every input state |
 | `signoff run signoff/acrl.toml` | `logic`, `liberty` and `arcs` of every cell, with fresh ngspice runs |
 
@@ -92,7 +92,7 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 | Leakage | 3 | 6 s | 15 s |
 | Start-up and model loading, 0.2 s a deck | 93 | 16 s | 16 s |
 
-Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search at two points in eight side states. A table point of that cell takes about 850 Newton iterations whatever its window, set by the tolerances that hold the slews within 1%. Before this characteriser, the same cells took 1239 s on two workers of an eight-core machine in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
+Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search in eight side states. A table point of that cell takes about 850 Newton iterations whatever its window, set by the tolerances that hold the slews within 1%. Before this characteriser, the same cells took 1239 s on two workers of an eight-core machine in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
 
 The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 30 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
 
