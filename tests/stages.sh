@@ -82,7 +82,8 @@ stage_summary() {
 # Listed miss of a ratio stage
 # True when a stage's output shows that every corner ran to its report
 # (a delay_ratio line each) and that it failed only on ratios over the
-# limit, which make reports as a failure of the target itself. A crash, a
+# limit, which make, or make under make test, reports as a failure of the
+# target itself. A crash, a
 # missing run or any other failure is no listed miss.
 over_limit_only() {
     local output=$1 corners=$2 target=$3
@@ -97,7 +98,7 @@ over_limit_only() {
         echo "stages: no ratio over its limit in $output"
         return 1
     fi
-    if grep -v -e 'path_post: delay ratio .* is over ' -e "^make: \*\*\* \[Makefile:[0-9]*: $target\] Error 1\$" \
+    if grep -v -e 'path_post: delay ratio .* is over ' -e "^make\(\[[0-9]*\]\)\?: \*\*\* \[Makefile:[0-9]*: $target\] Error 1\$" \
             "$output" | grep -qiE 'path_post:|error|\*\*\*'; then
         echo "stages: $output holds a failure other than a ratio over its limit"
         return 1

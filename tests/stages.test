@@ -77,6 +77,14 @@ test stages-over-limit "both corners over the ratio limit are the listed miss" -
     over_limit over_limit.txt
 } -result listed
 
+test stages-over-limit-sub-make "the same failure reported by make under make test is the listed miss" -body {
+    over_limit over_limit_sub_make.txt
+} -result listed
+
+test stages-run-failed-sub-make "a failed run under make test is no listed miss" -body {
+    over_limit run_failed_sub_make.txt
+} -match glob -result {stages: * holds a failure other than a ratio over its limit}
+
 test stages-one-corner "a corner without its ratio is no listed miss" -body {
     over_limit one_corner.txt
 } -match glob -result {stages: 1 of 2 delay ratios in *}

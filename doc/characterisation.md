@@ -82,19 +82,19 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 
 ## Time
 
-`make lib` prints each corner's time and where it went, and writes the same profile to `build/char/profile.txt`. In the clean-clone CI run of 2026-12-23 on two cores it took 501 s for the three cells on two workers (tt 231 s, ss 253 s). Each row is one worker's seconds over the corner's decks.
+`make lib` prints each corner's time and where it went, and writes the same profile to `build/char/profile.txt`. In the clean-clone CI run of 2026-12-23 on two cores, with the search at one point, it took 440 s for the three cells on two workers (tt 201 s, ss 224 s). Each row is one worker's seconds over the corner's decks.
 
 | Step | Decks a corner | tt | ss |
 |---|---|---|---|
-| Timed run | 1 | 12 s | 14 s |
-| Side-state search | 32 | 152 s | 174 s |
-| Tables | 56 | 299 s | 307 s |
-| Leakage | 3 | 6 s | 15 s |
-| Start-up and model loading, 0.2 s a deck | 93 | 16 s | 16 s |
+| Timed run | 1 | 12 s | 12 s |
+| Side-state search | 16 | 74 s | 94 s |
+| Tables | 56 | 314 s | 336 s |
+| Leakage | 3 | 7 s | 12 s |
+| Start-up and model loading, 0.2 s a deck | 77 | 12 s | 13 s |
 
 Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search in eight side states. A table point of that cell takes about 850 Newton iterations whatever its window, set by the tolerances that hold the slews within 1%. Before this characteriser, the same cells took 1239 s on two workers of an eight-core machine in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
 
-The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 30 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
+The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 27 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
 
 ## Known limits
 
