@@ -9,8 +9,9 @@
 # With -kit the cells are kit cells, the reference of the datasheets: their
 # function files are in benches/kit, their areas in the kit's LEF, and
 # their tables take the indices of the library's Liberty at each corner,
-# so that both libraries are read at the same points. They go to FOLDER/lib/kit_CORNER.lib
-# with no Verilog, and their runs to FOLDER/char_kit.
+# so that both libraries are read at the same points. They go to
+# FOLDER/lib/kit_CORNER.lib with no Verilog, and their runs to
+# FOLDER/char_kit.
 #
 # Steps at each corner: a timed run of every cell into its largest real
 # load, the side-state search of each arc with more than one side state,
@@ -583,19 +584,22 @@ proc char::main {arguments} {
     # Start-up and timed runs at every corner
     set started [clock milliseconds]
     set jobs {}
+    set timed [dict create]
     foreach corner $corners {
-        lappend jobs [job "start-up at [dict get $corner name]" \
-            [file join $build $char::runs [dict get $corner name] startup] \
+        set name [dict get $corner name]
+        lappend jobs [job "start-up at $name" [file join $build $char::runs $name startup] \
             [decks::startup $corner $cells] start-up]
-        lappend jobs [job "timed run at [dict get $corner name]" \
-            [file join $build $char::runs [dict get $corner name] timed] \
+        dict set timed $name [job "timed run at $name" [file join $build $char::runs $name timed] \
             [decks::timed $corner $cells] timed]
+        lappend jobs [dict get $timed $name]
     }
+    set mark [llength $pool::elapsed]
     pool::run $jobs $workers
+    set firstRuns [lrange $pool::elapsed $mark end]
     set sizing [dict create]
     foreach corner $corners {
-        set job [lindex $jobs [expr {2 * [lsearch -exact $corners $corner] + 1}]]
-        dict set sizing [dict get $corner name] [sizing $job $corner $cells]
+        set name [dict get $corner name]
+        dict set sizing $name [sizing [dict get $timed $name] $corner $cells]
     }
     set total [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -662,7 +666,7 @@ proc char::main {arguments} {
         set total [expr {$total + $seconds}]
         # Take this corner's start-up and timed run from the first runs
         set entries [lrange $pool::elapsed $mark end]
-        foreach entry [lrange $pool::elapsed 0 [expr {[llength $jobs] - 1}]] {
+        foreach entry $firstRuns {
             if {[string match "* at $name" [lindex $entry 2]]} {
                 lappend entries $entry
             }

@@ -9,8 +9,8 @@
 
 namespace eval decks {
     # Simulator settings of every deck
-    # Trapezoidal steps at these tolerances cost about half the iterations of
-    # gear's at the same delays and slews (see Characterisation).
+    # Trapezoidal steps at these tolerances cost about four fifths of the
+    # iterations of gear's at the same delays and slews (see Characterisation).
     variable options ".options method=trap reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1"
 
     # Window after an edge's ramp, in the slowest finish seen at that load
