@@ -294,8 +294,43 @@ test table-deck-windows "the first slew of each load takes the settling window a
     set deck [decks::table {name tt process tt vdd 0.40 temp 25} $function $arc fall {B 1} \
         {1e-8 1e-7} {1e-15 2e-15} 1e-6]
     regexp -all -inline -line {^let stop = .*$} $deck
-} -result {{let stop = 6.66667e-08 + 1e-06} {let stop = 6.66667e-08 + 1e-06}\
-    {let stop = 2.16667e-07 + 3 * finish_0} {let stop = 2.16667e-07 + 3 * finish_1}}
+} -result {{let stop = 1.86667e-08 + 1e-06} {let stop = 1.86667e-08 + 1e-06}\
+    {let stop = 1.68667e-07 + 3 * finish_0} {let stop = 1.68667e-07 + 3 * finish_1}}
+
+# Charge window of a first edge, run on a 10 ns RC
+# The output's 80% crossing comes about 15 ns after the ramp, well past
+# one ramp, so the charge window ends some 45 ns after it; the settling
+# window is either longer or shorter than that.
+proc rc_first_edge {folder settle} {
+    set lines [list "* first edge of an RC" "VIN in 0 pwl(0 0 1 0)" "VDD vdd 0 0.4" \
+        "RDD vdd 0 1meg" "R1 in out 10k" "C1 out 0 1p" .control "let finish_0 = 0"]
+    lappend lines {*}[decks::edge run VIN in 0 0.4 1e-9 1e-9 $settle finish_0 1 rise out 0.4 \
+        VDD ""] quit .endc .end
+    set job [char::job rc [file join [temporaryDirectory] $folder] [join $lines \n]\n]
+    pool::run [list $job] 1
+    set results [char::results $job]
+    file delete -force [file join [temporaryDirectory] $folder]
+    set rampEnd [expr {1e-9 + 1e-9 / 0.6}]
+    set finish [expr {[dict get $results run t80] - $rampEnd}]
+    return [list [dict get $results run stop] [expr {$rampEnd + 3 * $finish}] \
+        [expr {$rampEnd + $settle}]]
+}
+
+test edge-charge-window "a first edge integrates its charges over three finishes when it settles longer" -body {
+    lassign [rc_first_edge rc_long 1e-6] stop window
+    expr {abs($stop / $window - 1) < 1e-3}
+} -result 1
+
+test edge-charge-settle "a first edge keeps its settling window when that is shorter" -body {
+    lassign [rc_first_edge rc_short 20e-9] stop window settled
+    list [expr {$settled < $window}] [expr {abs($stop / $settled - 1) < 1e-3}]
+} -result {1 1}
+
+test edge-charge-later "a later edge integrates its charges over its whole window" -body {
+    set lines [decks::edge run VIN in 0 0.4 1e-9 1e-9 1e-6 finish_0 0 rise out 0.4 VDD ""]
+    lsearch -all -inline -regexp $lines {charge_stop}
+} -result {{let charge_stop = stop} {meas tran run_qdd integ i(VDD) from=0 to=$&charge_stop}\
+    {echo run stop $&charge_stop >> results.txt}}
 
 test table-deck-standing "a table deck echoes the standing currents of both states into each run" -body {
     set function [xnor2_function]

@@ -19,6 +19,11 @@ namespace eval decks {
     # Largest step of an edge, as a share of its window
     variable stepShare 50
 
+    # Quiet time before each ramp of a search or table run, as a share of
+    # the settling window. Each run starts from its operating point, so a
+    # longer lead only adds steps (a twentieth cost 15% of a table deck).
+    variable leadShare 500
+
     # Wire load of the timed run, beside one kit flip-flop D input (F)
     variable wireLoad 10e-15
 
@@ -78,12 +83,18 @@ proc decks::tie {nodes side supply} {
 # currents before and after the edge, echoed under the prefix. stop is a
 # number or a vector reference such as $&stop. standing names the vectors
 # of the standing currents, from operating points (see decks::standing).
-proc decks::measures {prefix output edge vdd stop supply ammeter {standing {}}} {
+# The charges end at chargeStop, stop when it is empty, after the lines
+# of chargeLines, which may set it from the crossings.
+proc decks::measures {prefix output edge vdd stop supply ammeter {standing {}} {chargeStop {}}
+        {chargeLines {}}} {
     set half [number [expr {$vdd / 2}]]
     set low [number [expr {0.2 * $vdd}]]
     set high [number [expr {0.8 * $vdd}]]
     if {[string is double -strict $stop]} {
         set stop [number $stop]
+    }
+    if {$chargeStop eq ""} {
+        set chargeStop $stop
     }
     set lines [list \
         "meas tran ${prefix}_t50 when v($output)=$half $edge=1" \
@@ -92,12 +103,13 @@ proc decks::measures {prefix output edge vdd stop supply ammeter {standing {}}} 
         "meas tran ${prefix}_vstart find v($output) at=0" \
         "meas tran ${prefix}_vend find v($output) at=$stop"]
     set names [list t50 t20 t80 vstart vend]
+    lappend lines {*}$chargeLines
     if {$supply ne ""} {
-        lappend lines "meas tran ${prefix}_qdd integ i($supply) from=0 to=$stop"
+        lappend lines "meas tran ${prefix}_qdd integ i($supply) from=0 to=$chargeStop"
         lappend names qdd
     }
     if {$ammeter ne ""} {
-        lappend lines "meas tran ${prefix}_qin integ i($ammeter) from=0 to=$stop"
+        lappend lines "meas tran ${prefix}_qin integ i($ammeter) from=0 to=$chargeStop"
         lappend names qin
     }
     foreach name $names {
@@ -162,6 +174,12 @@ proc decks::transient {run source node wave stop vdd measureLines} {
 # a stepShare of the window. Returns control lines; each measure of the
 # edge goes to results.txt under run, with the window as stop, and the
 # standing currents that standing names (see decks::measures).
+#
+# The supply charge of a slow cell keeps growing for microseconds after
+# its edge, so a first edge integrates its charges only over the window
+# that a later edge with its finish would take, and its stop in
+# results.txt is that window's end. Over its whole settling window the
+# first slew's energies came out up to 32% above the others'.
 proc decks::edge {run source node from to lead slew settle finish first outEdge output vdd \
         supply ammeter {standing {}}} {
     variable finishShare
@@ -179,9 +197,16 @@ proc decks::edge {run source node from to lead slew settle finish first outEdge 
         "let most = stop / $stepShare" "let step = stop / 2000" "let end = stop * 1.0001" \
         "tran \$&step \$&end 0 \$&most" \
         "meas tran ${run}_tin when v($node)=[number [expr {$vdd / 2}]] cross=1" \
-        "echo $run tin \$&${run}_tin >> results.txt" \
-        "echo $run stop \$&stop >> results.txt"]
-    lappend lines {*}[measures $run $output $outEdge $vdd {$&stop} $supply $ammeter $standing]
+        "echo $run tin \$&${run}_tin >> results.txt"]
+    # Charge window of a first edge
+    if {$first} {
+        set chargeLines [list "let charge_stop = min(stop, $rampEnd + $finishShare\
+            * max(${run}_$last - $rampEnd, $ramp))"]
+    } else {
+        set chargeLines [list "let charge_stop = stop"]
+    }
+    lappend lines {*}[measures $run $output $outEdge $vdd {$&stop} $supply $ammeter $standing \
+        {$&charge_stop} $chargeLines] "echo $run stop \$&charge_stop >> results.txt"
     if {$first} {
         lappend lines "let $finish = max(${run}_$last - $rampEnd, $ramp)"
     } else {
@@ -269,6 +294,7 @@ proc decks::timed {corner cells} {
 # edge from the operating point. Run names are EDGE_sSTATE.
 proc decks::search {corner cell arc slew load settle} {
     variable options
+    variable leadShare
     set vdd [dict get $corner vdd]
     set name [dict get $cell name]
     set pin [dict get $arc pin]
@@ -285,7 +311,7 @@ proc decks::search {corner cell arc slew load settle} {
     lappend lines [instance dut $name [dict get $cell ports] $nodes] "C_load out 0 [number $load]"
     # Finish vectors live in the constant plot, which destroy all keeps
     set control [list .control "set num_threads=1" "let finish_rise = 0" "let finish_fall = 0"]
-    set lead [expr {$settle / 20}]
+    set lead [expr {$settle / $leadShare}]
     foreach edge {rise fall} {
         set from [expr {$edge eq "rise" ? 0 : $vdd}]
         set outEdge [arcs::output_edge [dict get $arc sense] $edge]
@@ -310,6 +336,7 @@ proc decks::search {corner cell arc slew load settle} {
 # load index.
 proc decks::table {corner cell arc edge side slews loads settle} {
     variable options
+    variable leadShare
     set vdd [dict get $corner vdd]
     set name [dict get $cell name]
     set pin [dict get $arc pin]
@@ -324,7 +351,7 @@ proc decks::table {corner cell arc edge side slews loads settle} {
     for {set loadIndex 0} {$loadIndex < [llength $loads]} {incr loadIndex} {
         lappend control "let finish_$loadIndex = 0"
     }
-    set lead [expr {$settle / 20}]
+    set lead [expr {$settle / $leadShare}]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set outEdge [arcs::output_edge [dict get $arc sense] $edge]
 

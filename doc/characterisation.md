@@ -25,9 +25,26 @@ A table deck holds one instance of the cell, tied to its side state, with its ow
 
 ## Windows and steps
 
-Every transient simulates one instance, so its steps follow that instance's edge alone. The first slew of each load runs for the ramp and the corner's settling window, four times the slowest edge of the timed run after its ramp. Each later run takes its ramp and three times the slowest finish seen at that load, where the finish is the output's last 20% or 80% crossing after the ramp. The largest step is a 50th of the window. A run whose output does not end within 10% of its rail stops the characteriser with the cell, arc and corner named.
+Every transient simulates one instance, so its steps follow that instance's edge alone. Each run starts from its operating point and holds its input for a 500th of the settling window before the ramp. The first slew of each load runs for the ramp and the corner's settling window, four times the slowest edge of the timed run after its ramp. Each later run takes its ramp and three times the slowest finish seen at that load, where the finish is the output's last 20% or 80% crossing after the ramp. The largest step is a 50th of the window. A run whose output does not end within 10% of its rail stops the characteriser with the cell, arc and corner named.
+
+The supply charge of a ratioed cell keeps growing for microseconds after its edge, as its inner nodes settle, so an energy depends on how long it is integrated. Each run integrates its charges over its ramp and three times its finish (a later run over its whole window), and the first slew does the same inside its longer settling window. Integrated over the whole settling window, the first slew's energies at tt came out between 20% below and 27% above the second slew's. With the shorter window they lie between 6% below and 7% above (`make lib` runs of 2026-12-24 on this machine, every table).
 
 Each deck runs with trapezoidal integration at reltol 1e-4 and trtol 1. On one table of `acrl_eq4_1` at tt this gave the delays of gear integration within 0.06% and the slews within 0.7%, at four fifths of gear's iterations. Trapezoidal steps ring in a source's current at the end of a run, though not in its integral, so each table deck takes the standing currents before and after the edge from an operating point of each state.
+
+### Tolerances
+
+The table deck of `acrl_eq4_1` for `A0` rising with `B0` high at tt was run at several settings on 2026-12-24 and compared, entry by entry, with a tight run (reltol 1e-5, chgtol 1e-19, a 200th of the window as the largest step). Evaluating the transistor models takes 92% of each run (ngspice's matrix load time), so the time follows the number of iterations.
+
+| Setting | Run time | Worst delay error | Worst slew error | Worst supply charge error |
+|---|---|---|---|---|
+| The characteriser's | 8.3 s | 0.03% | 0.69% | 0.14% |
+| chgtol 1e-16 | 6.2 s | 0.08% | 1.12% | 3.3% |
+| trtol 3 | 6.5 s | 0.06% | 1.42% | 1.2% |
+| reltol 1e-3 | 5.4 s | 0.19% | 3.04% | 5.2% |
+| A 20th of the window as the largest step | 8.6 s | 0.03% | 0.68% | 7.2% |
+| Gear integration | 11.5 s | 0.06% | 0.60% | 0.09% |
+
+Every looser setting moves some slew by more than 1% and saves at most a third of the time.
 
 ## Tables
 
@@ -82,19 +99,19 @@ A mismatch in a ratioed cell draws a standing current hundreds of times its leak
 
 ## Time
 
-`make lib` prints each corner's time and where it went, and writes the same profile to `build/char/profile.txt`. In the clean-clone CI run of 2026-12-23 on two cores, with the search at one point, it took 440 s for the three cells on two workers (tt 201 s, ss 224 s). Each row is one worker's seconds over the corner's decks.
+`make lib` prints each corner's time and where it went, and writes the same profile to `build/char/profile.txt`. A run of 2026-12-24 on two cores of this machine (`taskset -c 2,3`) took 386 s for the three cells on two workers (tt 188 s, ss 184 s). Each row is one worker's seconds over the corner's decks.
 
 | Step | Decks a corner | tt | ss |
 |---|---|---|---|
-| Timed run | 1 | 12 s | 12 s |
-| Side-state search | 16 | 74 s | 94 s |
-| Tables | 56 | 314 s | 336 s |
-| Leakage | 3 | 7 s | 12 s |
-| Start-up and model loading, 0.2 s a deck | 77 | 12 s | 13 s |
+| Timed run | 1 | 11 s | 13 s |
+| Side-state search | 16 | 86 s | 71 s |
+| Tables | 56 | 279 s | 282 s |
+| Leakage | 3 | 5 s | 10 s |
+| Start-up and model loading, 0.1 s to 0.2 s a deck | 77 | 11 s | 8 s |
 
-Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search in eight side states. A table point of that cell takes about 850 Newton iterations whatever its window, set by the tolerances that hold the slews within 1%. Before this characteriser, the same cells took 1239 s on two workers of an eight-core machine in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
+Nearly all of it is transient simulation, and most of that is `acrl_eq4_1`: sixteen arcs of 69 devices, each with a search in eight side states. A table point of that cell takes about 800 Newton iterations, set by the tolerances that hold the slews within 1% (section Tolerances). Before this characteriser, the same cells took 1239 s on two workers in the clean-clone CI run of 2026-12-23, when each table deck held an instance for each load and candidate and every instance was solved at every step of the others. The clean-clone CI run of 2026-12-23 with the search at one point took 440 s. The shorter lead before each ramp has since taken about 15% off each table deck. Start-up is 3% of each corner, so several decks in one ngspice would gain little.
 
-The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 27 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
+The plan gives the leaf Liberty of every leaf cell, ten cells and the flip-flop at two corners, 10 minutes of CI. At this rate eleven cells would take about 24 minutes, so `signoff/pending` keeps `plan:char_stage_time`.
 
 ## Known limits
 
