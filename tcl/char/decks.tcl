@@ -179,7 +179,8 @@ proc decks::transient {run source node wave stop vdd measureLines} {
 # its edge, so a first edge integrates its charges only over the window
 # that a later edge with its finish would take, and its stop in
 # results.txt is that window's end. Over its whole settling window the
-# first slew's energies came out up to 32% above the others'.
+# first slew's energies at tt lay up to 27% above and 20% below the second
+# slew's (see Characterisation).
 proc decks::edge {run source node from to lead slew settle finish first outEdge output vdd \
         supply ammeter {standing {}}} {
     variable finishShare
