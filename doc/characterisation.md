@@ -44,7 +44,7 @@ The table deck of `acrl_eq4_1` for `A0` rising with `B0` high at tt was run at s
 | A 20th of the window as the largest step | 8.6 s | 0.03% | 0.68% | 7.2% |
 | Gear integration | 11.5 s | 0.06% | 0.60% | 0.09% |
 
-Every looser setting moves some slew by more than 1% and saves at most a third of the time.
+Every looser setting moves some slew by more than 1% and saves at most 35% of the time.
 
 ## Tables
 
