@@ -76,7 +76,7 @@ The order of the side states can turn over between table points. While the tt ta
 | Leakage | supply and input source power in every input state, one `when` each, and their mean as the cell's figure |
 | Pin capacitance | input charge over the swing, less the standing input current of each state, the mean over every point and arc for each edge |
 
-A mismatch in a ratioed cell draws a standing current hundreds of times its leakage (42.5 nW against 23 pW in `acrl_xnor2_1` at tt), so an energy that took off leakage alone would be ruled by the time the run spends in each state. With a slow input ramp the output switches well before the input's 50% point, and the split there leaves a rise or fall energy that may be negative. Their sum, which `signoff` compares, is not, and it does not depend on where the split falls when both edges take it at the same point.
+A mismatch in a ratioed cell draws a standing current about a thousand times its leakage (24.3 nW against 23 pW in `acrl_xnor2_1`, the figures of a mismatch state and of both inputs low in the tt Liberty, `lib/acrl_tt.lib`), so an energy that took off leakage alone would be ruled by the time the run spends in each state. With a slow input ramp the output switches well before the input's 50% point, and the split there leaves a rise or fall energy that may be negative. Their sum, which `signoff` compares, is not, and it does not depend on where the split falls when both edges take it at the same point.
 
 ## Verilog models
 
